@@ -1,0 +1,39 @@
+* bracket: end-point TCs at codes 0 and 255; bracket_ppm = min(|TC0|, |TC255|) when they have
+* opposite signs, else minus it (specification, Figures).  TC = 1e6*(V(125) - V(-40))/(V(27)*165).
+.include spice/bgr.spice
+.include benches/trim_drv.inc
+vdd vdd 0 {vdd}
+xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
+xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=0
+cload vref 0 10p
+.control
+foreach code 0 255
+  alterparam trim_drv code=$code
+  reset
+  set temp=-40
+  op
+  set vlo = "$&v(vref)"
+  set temp=27
+  op
+  set vmid = "$&v(vref)"
+  set temp=125
+  op
+  set vhi = "$&v(vref)"
+  let tc = 1e6*($vhi - $vlo)/($vmid*165)
+  echo "tc{$code}_ppm = $&tc"
+  set tc{$code} = "$&tc"
+end
+let a = $tc0
+let b = $tc255
+let m = abs(a)
+if abs(b) < m
+  let m = abs(b)
+end
+if a*b < 0
+  let br = m
+else
+  let br = -m
+end
+echo "bracket_ppm = $&br"
+.endc
+.end

@@ -1,0 +1,91 @@
+* codes: end-point TC at every code 0..255; prints the largest step |TC(c+1) - TC(c)| and the
+* smallest signed step (TC(c+1) - TC(c))*sign(TC255 - TC0) (specification, Figures).
+* The pins are driven by plain sources behind 1 kOhm and changed with alter (a static bench).
+* tc_step_min_code names the code at the upper end of the smallest step.
+.include spice/bgr.spice
+vdd vdd 0 {vdd}
+xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
+cload vref 0 10p
+rt0 t0 p0 1k
+rt1 t1 p1 1k
+rt2 t2 p2 1k
+rt3 t3 p3 1k
+rt4 t4 p4 1k
+rt5 t5 p5 1k
+rt6 t6 p6 1k
+rt7 t7 p7 1k
+vp0 p0 0 0
+vp1 p1 0 0
+vp2 p2 0 0
+vp3 p3 0 0
+vp4 p4 0 0
+vp5 p5 0 0
+vp6 p6 0 0
+vp7 p7 0 0
+.control
+* ngspice keeps let-vectors in the plot of the last analysis, so the loop carries its state in
+* variables (set) and converts with $& after each operating point.
+op
+set vddv = "$&v(vdd)"
+set code = 0
+set stepmin = 1e9
+set stepmax = -1e9
+repeat 256
+  let rem = $code
+  set bit = 0
+  repeat 8
+    let b = rem - 2*floor(rem/2)
+    let rem = floor(rem/2)
+    let lvl = b*$vddv
+    alter vp{$bit} dc = $&lvl
+    let nb = $bit + 1
+    set bit = "$&nb"
+  end
+  set temp=-40
+  op
+  set vlo = "$&v(vref)"
+  set temp=125
+  op
+  set vhi = "$&v(vref)"
+  set temp=27
+  op
+  set vmid = "$&v(vref)"
+  let tc = 1e6*($vhi - $vlo)/($vmid*165)
+  if $code = 0
+    set tc0 = "$&tc"
+  else
+    let st = tc - $tcprev
+    if st < $stepmin
+      set stepmin = "$&st"
+      set codemin = $code
+    end
+    if st > $stepmax
+      set stepmax = "$&st"
+      set codemax = $code
+    end
+  end
+  set tcprev = "$&tc"
+  let nc = $code + 1
+  set code = "$&nc"
+end
+* tcprev now holds TC(255)
+let up = $tcprev - $tc0
+if up > 0
+  let smin = $stepmin
+  set cworst = $codemin
+else
+  let smin = -($stepmax)
+  set cworst = $codemax
+end
+let smax = abs($stepmax)
+if abs($stepmin) > smax
+  let smax = abs($stepmin)
+end
+echo "tc0_ppm = $tc0"
+echo "tc255_ppm = $tcprev"
+echo "tc_step_max_ppm = $&smax"
+echo "tc_step_min_ppm = $&smin"
+* the code c whose step c-1 -> c is the smallest signed step
+echo "tc_step_min_code = $cworst"
+.endc
+.end

@@ -1,0 +1,30 @@
+* psrr: DC supply rejection at codes 0, 128 and 255: 20*log10(dVDD/dVref) from operating points
+* at the corner's supply +-10 mV (a DC difference, so no capacitor or pole takes part).
+.include spice/bgr.spice
+.include benches/trim_drv.inc
+vdd vdd 0 {vdd}
+xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
+xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=0
+cload vref 0 10p
+.control
+op
+set vnom = "$&v(vdd)"
+let lo = $vnom - 0.01
+let hi = $vnom + 0.01
+set vlo = "$&lo"
+set vhi = "$&hi"
+foreach code 0 128 255
+  alterparam trim_drv code=$code
+  reset
+  alter vdd dc = $vlo
+  op
+  set r1 = "$&v(vref)"
+  alter vdd dc = $vhi
+  op
+  set r2 = "$&v(vref)"
+  let ps = 20*log10(0.02/abs($r2 - $r1))
+  echo "psrr_db = $&ps"
+  echo "psrr_code{$code}_db = $&ps"
+end
+.endc
+.end

@@ -1,0 +1,105 @@
+#!/usr/bin/env tclsh
+# trim: the production trim at this corner, on the transistors (a command bench of signoff).
+#  1. Vref at codes 0 and 255 at -40, 27 and 125 C (operating points), written as a readings file;
+#  2. the production procedure (tclsh trim/trim.tcl -c0 918 FILE) picks the code, as on the tester;
+#  3. that code is swept from -40 to 125 C in 5 C steps, with V(27) from its own operating point,
+#     and the box-method TC is printed: 1e6*(max V - min V)/(V(27)*165).
+# It reads signoff's $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the leaves), works
+# in $SIGNOFF_DIR and exits non-zero when a simulation or the procedure fails.
+# c0 = (R3 + 8 Ron)/R_LSB = (917.6 + 0.2) kOhm / 1 kOhm: a resistor ratio, the same at every corner.
+
+set C0 918
+set root [pwd]
+foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists ::env($v)]} {
+        puts stderr "trim bench: $v is not set"
+        exit 1
+    }
+}
+set dir $::env(SIGNOFF_DIR)
+
+# Write a deck around a .control body and run ngspice on it; return its output.
+proc simulate {name control} {
+    global root dir
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]
+    puts $f "* trim bench: $name"
+    puts $f ".include $::env(SIGNOFF_HEADER)"
+    puts $f ".include $::env(SIGNOFF_NETLIST)"
+    puts $f ".include $root/spice/bgr.spice"
+    puts $f ".include $root/benches/trim_drv.inc"
+    puts $f "vdd vdd 0 {vdd}"
+    puts $f "xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr"
+    puts $f "xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=0"
+    puts $f "cload vref 0 10p"
+    puts $f ".control"
+    puts $f $control
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    set log [file join $dir $name.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} err]} {
+        puts stderr "trim bench: ngspice failed on $name.sp: $err"
+        exit 1
+    }
+    set f [open $log]
+    set out [read $f]
+    close $f
+    if {[regexp -line {^Error.*$} $out line]} {
+        puts stderr "trim bench: $name.sp: $line"
+        exit 1
+    }
+    return $out
+}
+
+# 1. readings at codes 0 and 255
+set ctl ""
+foreach code {0 255} {
+    append ctl "alterparam trim_drv code=$code\nreset\n"
+    foreach t {-40 27 125} {
+        append ctl "set temp=$t\nop\necho \"reading $code $t \$&v(vref)\"\n"
+    }
+}
+set out [simulate readings $ctl]
+set readings [file join $dir readings.txt]
+set f [open $readings w]
+puts $f "# code temp_C vref_V, from readings.sp"
+set n 0
+foreach {- code t v} [regexp -all -inline -line {^reading (\S+) (\S+) (\S+)$} $out] {
+    puts $f "$code $t $v"
+    incr n
+}
+close $f
+if {$n != 6} {
+    puts stderr "trim bench: $n of 6 readings came back"
+    exit 1
+}
+
+# 2. the production procedure, as a separate program
+if {[catch {exec tclsh [file join $root trim trim.tcl] -c0 $C0 $readings 2>@1} res]} {
+    puts stderr "trim bench: the procedure found no code: $res"
+    exit 1
+}
+if {![regexp -line {^code = (\d+)$} $res - code]} {
+    puts stderr "trim bench: unread answer from the procedure: $res"
+    exit 1
+}
+puts "trim_code = $code"
+
+# 3. the chosen code over temperature
+set ctl "alterparam trim_drv code=$code\nreset\nset temp=27\nop\necho \"v27 \$&v(vref)\"\n"
+append ctl "dc temp -40 125 5\nlet vmax = vecmax(v(vref))\nlet vmin = vecmin(v(vref))\n"
+append ctl "let npts = length(v(vref))\necho \"vmax \$&vmax\"\necho \"vmin \$&vmin\"\necho \"npts \$&npts\"\n"
+set out [simulate sweep $ctl]
+foreach k {v27 vmax vmin npts} {
+    if {![regexp -line "^$k (\\S+)\$" $out - val] || ![string is double -strict $val]} {
+        puts stderr "trim bench: no $k in sweep.log"
+        exit 1
+    }
+    set $k $val
+}
+if {$npts != 34} {
+    puts stderr "trim bench: the sweep has $npts points, not 34"
+    exit 1
+}
+puts "tc_box_ppm = [expr {1e6 * ($vmax - $vmin) / ($v27 * 165.0)}]"

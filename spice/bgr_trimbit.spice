@@ -1,0 +1,25 @@
+* bgr_trimbit: one trim pin's buffer and its pair of equal R4 switches (architecture, F8).
+* Ports: vdd vss t top mid bot
+*   t    the trim pin; top/mid/bot: the segment runs top -> mid, the series switch mid -> bot and
+*        the bypass switch top -> bot.  Bit high: series on, bypass off (segment in the path);
+*        bit low: bypass on.  One switch Ron is in the path at every code, so Ron is no trim error.
+.subckt bgr_trimbit vdd vss t top mid bot
+* first inverter: long L, so a pin held at mid-level draws well under 1 uA (F8).  The NMOS gate
+* (2/8, ~130 fF to vss) is five times the PMOS one (0.42/8, to the n-well at vdd), so an open pin
+* couples to under 0.2*vdd during a supply ramp, tb rises and the keeper takes hold.  (With equal
+* gates an open pin rose to 0.71 V and read as 1: doc/failures.md.)
+xmi1n tb t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmi1p tb t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keeper: weak pull-down (0.42/8) gated by tb holds an open pin at 0 from power-up; a driven-high
+* pin turns it off, so it draws no static current in either state
+xmkp t tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* second inverter: restores sharp rail-to-rail edges for the switch gates
+xmi2n tbuf tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi2p tbuf tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* switches: standard-Vt 48/0.5, four fingers of 12 um with shared diffusions.  Ron about 0.06 R_LSB
+* at ss, 125 C, 1.71 V (row 0.1, F7).  Folding matters for leakage at 125 C: a single 60 um finger
+* (17 um^2 and 120 um of junction edge on each chain node) leaked enough to bend the 127 -> 128 step
+* (doc/failures.md); inner strips face gates, not isolation, so only the outer source edges count.
+xmss mid tbuf bot vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xmsb top tb bot vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+.ends bgr_trimbit
