@@ -38,10 +38,17 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
 9. **Code 128 off-centre.** The first closed circuit gave +216 ppm/°C at code 128 (codes 0 and 255 did
    not bracket zero). Cause: the PTAT share came out larger than the hand estimate (the T·lnT term adds
    slope at 27 °C). Fix: R2 from 454 to 406 kΩ and K_C from 1.83 to 2.22; +5.5 ppm/°C at code 128.
-10. **Leakage bends R4 at 125 °C (open).** ron prints leak_err_mv = −0.74 mV at tt, 125 °C, and
-    codes shows the 127→128 step at 0.12 ppm/°C against about 1.6 elsewhere. Cause: junction and
-    channel leakage of the 16 switches (60/0.5, 17 µm² of drain each) leaves the R4 chain at its inner
-    nodes, so R4 reads short by up to 1.7 LSB at 125 °C at codes with large segments low in the
-    chain. Not fixed yet: listed in signoff/pending (F6 stays open in doc/design-review.md).
-11. **Untrimmed spread 1.15 % (open).** mc at tt, 30 samples: σ/mean = 1.15 % against 0.5 %.
-    Not fixed yet: listed in signoff/pending; the corners-and-mismatch issue sizes the matched devices.
+10. **Leakage bent R4 at 125 °C.** In run1 (first whole signoff run) tc_monotonic was −0.064 ppm/°C
+    at ss_cold, at the 127→128 step (codes' tc_step_min_code); ron printed leak_err_mv = −0.74 mV at
+    tt, 125 °C. Cause: junction leakage of the 16 switches, single 60 µm fingers with 17 µm² and
+    120 µm of junction edge on each chain node, leaves the R4 chain at its inner nodes, so R4 read
+    short by up to 0.65 LSB at 125 °C at codes whose large segments sit low in the chain. Fix: 48/0.5
+    switches folded in four 12 µm fingers with shared diffusions (spice/bgr_trimbit.spice): the
+    smallest step at ss_cold is now 1.02 ppm/°C and leak_err_mv −0.27 mV at tt, 125 °C, still over
+    F6's 0.2 mV budget (listed in signoff/pending). The drawn switches' extracted junctions decide it.
+11. **Untrimmed spread 1.05 % (open).** mc in run1 (tt, 30 samples): σ/mean = 1.05 % against
+    0.5 %. Cause, by hand from the kit's mismatch cards: pfet_01v8_lvt has A_VT = 10.9 mV·µm (nfet_01v8:
+    3.4), so the 16/8 and 22/8 LVT output copies in moderate inversion (g_m/I ≈ 15 /V) mismatch by
+    about 1.2–1.4 % in current each, several mV of Vref; pair 1 (1040 µm²) adds about 2.6 mV.
+    Not fixed yet: the copies need far more area at a lower g_m/I within the cascode headroom;
+    listed in signoff/pending for the corners-and-mismatch work.
