@@ -5,7 +5,7 @@ CONFIG := signoff/bandgap.toml
 
 help:
 	@echo "make vref      the reference's main bench (Vref over temperature) at tt, on the schematic"
-	@echo "make test      the project's own tests (trim procedure)"
+	@echo "make test      the project's own tests (tests/all.tcl)"
 	@echo "make signoff   signoff run on every configuration in signoff/ (what CI does after the tests)"
 	@echo "make bench B=name [C=corner]   one bench at one corner while designing"
 	@echo "make lock      compare the project's copy of the locked limits with ../shared/lock"
@@ -15,7 +15,7 @@ vref:
 	signoff sim $(CONFIG) curvature --corner tt
 
 test:
-	tclsh tests/trim/all.tcl
+	tclsh tests/all.tcl
 
 C ?= tt
 bench:

@@ -6,6 +6,7 @@
 * into the driven side.  Two AC runs (voltage, then current injection) give Middlebrook's voltage
 * and current loop gains, Tv = -v(a)/v(b) and Ti = -i_a/i_b, and the loop gain
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), exact whatever the impedances on either side of the break.
+* PM = 180 + phase(T) where |T| falls through 1; tested on known loops in tests/benches/stab.test.
 .include spice/bgr.spice
 .include benches/trim_drv.inc
 vdd vdd 0 {vdd}
@@ -40,8 +41,10 @@ let tph = 180/pi*cph(tl)
 meas ac ugf_p when tmag=0 fall=1
 meas ac ph_p find tph at=ugf_p
 let pm = 180 + ph_p
-if tph[0] < -90
-  let pm = ph_p
+* a loop whose DC phase is not near 0 has positive feedback there: it has no margin
+if abs(tph[0]) > 90
+  echo "positive feedback at DC"
+  let pm = 0
 end
 echo "pm_ptat_deg = $&pm"
 let ugfk = ugf_p/1e3
@@ -67,8 +70,10 @@ let tph = 180/pi*cph(tl)
 meas ac ugf_c when tmag=0 fall=1
 meas ac ph_c find tph at=ugf_c
 let pm = 180 + ph_c
-if tph[0] < -90
-  let pm = ph_c
+* a loop whose DC phase is not near 0 has positive feedback there: it has no margin
+if abs(tph[0]) > 90
+  echo "positive feedback at DC"
+  let pm = 0
 end
 echo "pm_ctat_deg = $&pm"
 let ugfk = ugf_c/1e3
