@@ -1,5 +1,6 @@
 * bracket: end-point TCs at codes 0 and 255; bracket_ppm = min(|TC0|, |TC255|) when they have
-* opposite signs, else minus it (specification, Figures).  TC = 1e6*(V(125) - V(-40))/(V(27)*165).
+* opposite signs, else minus it (specification, Figures).  TC = 1e6*(V(125) - V(-40))/(V(27)*165),
+* V(125) - V(-40) from one DC sweep, carried in uV (variables keep six digits).
 .include spice/bgr.spice
 .include benches/trim_drv.inc
 vdd vdd 0 {vdd}
@@ -10,16 +11,13 @@ cload vref 0 10p
 foreach code 0 255
   alterparam trim_drv code=$code
   reset
-  set temp=-40
-  op
-  set vlo = "$&v(vref)"
+  dc temp -40 125 165
+  let sl = 1e6*(v(vref)[1] - v(vref)[0])
+  set slope = "$&sl"
   set temp=27
   op
   set vmid = "$&v(vref)"
-  set temp=125
-  op
-  set vhi = "$&v(vref)"
-  let tc = 1e6*($vhi - $vlo)/($vmid*165)
+  let tc = $slope/($vmid*165)
   echo "tc{$code}_ppm = $&tc"
   set tc{$code} = "$&tc"
 end

@@ -24,7 +24,8 @@ vp6 p6 0 0
 vp7 p7 0 0
 .control
 * ngspice keeps let-vectors in the plot of the last analysis, so the loop carries its state in
-* variables (set) and converts with $& after each operating point.
+* variables (set) and converts with $& (six digits) after each analysis.  V(125) - V(-40) is taken
+* within one DC sweep (-40 and 125 C) and carried in uV, so the six digits lose nothing that matters.
 op
 set vddv = "$&v(vdd)"
 set code = 0
@@ -41,16 +42,13 @@ repeat 256
     let nb = $bit + 1
     set bit = "$&nb"
   end
-  set temp=-40
-  op
-  set vlo = "$&v(vref)"
-  set temp=125
-  op
-  set vhi = "$&v(vref)"
+  dc temp -40 125 165
+  let sl = 1e6*(v(vref)[1] - v(vref)[0])
+  set slope = "$&sl"
   set temp=27
   op
   set vmid = "$&v(vref)"
-  let tc = 1e6*($vhi - $vlo)/($vmid*165)
+  let tc = $slope/($vmid*165)
   if $code = 0
     set tc0 = "$&tc"
   else

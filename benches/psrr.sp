@@ -1,5 +1,6 @@
 * psrr: DC supply rejection at codes 0, 128 and 255: 20*log10(dVDD/dVref) from operating points
-* at the corner's supply +-10 mV (a DC difference, so no capacitor or pole takes part).
+* at the corner's supply +-10 mV (a DC difference, so no capacitor or pole takes part), both points
+* in one DC sweep of the supply.
 .include spice/bgr.spice
 .include benches/trim_drv.inc
 vdd vdd 0 {vdd}
@@ -16,13 +17,8 @@ set vhi = "$&hi"
 foreach code 0 128 255
   alterparam trim_drv code=$code
   reset
-  alter vdd dc = $vlo
-  op
-  set r1 = "$&v(vref)"
-  alter vdd dc = $vhi
-  op
-  set r2 = "$&v(vref)"
-  let ps = 20*log10(0.02/abs($r2 - $r1))
+  dc vdd $vlo $vhi 0.02
+  let ps = 20*log10(0.02/abs(v(vref)[1] - v(vref)[0]))
   echo "psrr_db = $&ps"
   echo "psrr_code{$code}_db = $&ps"
 end

@@ -72,7 +72,7 @@ On a fresh machine of the project's kind (ngspice, the kit and signoff come with
 packages are what `.ci/run` installs too):
 
     apt-get install -y make tcl && make vref   # the main bench: Vref at tt, and the curvature with and without the T·lnT term
-    make test                                  # the project's tests (tcltest: trim procedure, stab's measurement)
+    make test                                  # the project's tests (tcltest: trim procedure, bench measurements)
 
 `make signoff` runs `signoff run` on every configuration in `signoff/` (what CI does after the
 tests); `make bench B=codes C=ss_cold` runs one bench at one corner.
@@ -94,6 +94,6 @@ tests); `make bench B=codes C=ss_cold` runs one bench at one corner.
 | `spice/` | one block a file, hand-written: `bgr` (top), `bgr_bias`, `bgr_core` (`bgr_amp`, `bgr_pnp`, `bgr_res`, `bgr_trimbit`), `bgr_ptat`, `bgr_ctat` |
 | `benches/` | plain ngspice decks, one per bench the rows name (`vref mc bracket codes psrr stab startup idd ron headroom noise`), `startup_off` and `curvature`; `trim.tcl` is the trim command bench |
 | `trim/trim.tcl` | the production trim procedure: codes 0 and 255 at −40/27/125 °C → the code that zeroes the end-point slope |
-| `tests/` | tcltest: the trim procedure (`tests/trim`) and stab's loop-gain measurement on known loops (`tests/benches`); inputs in `tests/cases/`; `tclsh tests/all.tcl` runs them |
+| `tests/` | tcltest: the trim procedure (`tests/trim`); the measurements of stab, codes and bracket run on known loops and known TC curves (`tests/benches`); inputs in `tests/cases/`; `tclsh tests/all.tcl` runs them |
 | `signoff/` | `bandgap.toml` (cells, benches, the project's own rows), the locked limits' copy, `pending` |
 | `doc/` | `failures.md` (design failures, causes, fixes), `design-review.md` (F1–F12), `design_review.rst` (issue 4's cases) |
