@@ -52,3 +52,10 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     about 1.2–1.4 % in current each, several mV of Vref; pair 1 (1040 µm²) adds about 2.6 mV.
     Not fixed yet: the copies need far more area at a lower g_m/I within the cascode headroom;
     listed in signoff/pending for the corners-and-mismatch work.
+12. **Six-digit readings in the decks.** The codes measurement, run on a known TC curve with equal
+    steps of 1.6 ppm/°C (tests/benches/tc.test), reported steps from 1.55 to 1.62. Cause: ngspice's
+    `$&` turns a vector into six significant digits, so V(125) and V(−40) carried in variables from
+    separate operating points were each rounded to 1 µV, and their difference by up to 2 µV of about
+    260 µV a step; psrr's two operating points likewise (tt, code 0 read 56.5 dB, truly 59.2 dB).
+    Fix: codes and bracket take V(125) − V(−40) within one DC temperature sweep, and psrr takes both
+    supply points within one DC sweep of the supply; only the differences, in µV, go into variables.
