@@ -4,8 +4,9 @@
 *   A into va, B into vb (I_P each), P into vref (K_P = 1).  Every copy is pfet_01v8_lvt 16/8 at one
 *   V_SD set by the shared cascode gate vbc (F2, F9); LVT keeps V_SG near 0.8 V at ss, -40 C, 1.71 V.
 * Compensation: C_C from ao to vss is the dominant pole (F4: no capacitor across the CS-diode-copy
-* path).  Loop gain ~ gm1*Gm2*R1 / (s*C_C): 9 uS * 12 uS * 74 kOhm / (2 pi 20 pF), UGF ~ 65 kHz,
-* below half the copy-gate and va poles (~0.5-1 MHz, F5).
+* path).  Loop gain ~ gm1*Gm2*R1 / (s*C_C): 9 uS * 12 uS * 74 kOhm / (2 pi 8 pF), UGF ~ 160 kHz by
+* hand; stab measures 52 kHz and PM 75 deg at tt.  The copy-gate and va poles are estimated by
+* hand at 0.5-1 MHz (F5); the PM at the corners is what shows them.
 .subckt bgr_ptat vdd vss vbc ao va vb vref
 * C_C: 8 pF of MIM (63 x 63 um)
 xcc ao vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63

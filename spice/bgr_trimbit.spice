@@ -16,8 +16,8 @@ xmkp t tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=
 * second inverter: restores sharp rail-to-rail edges for the switch gates
 xmi2n tbuf tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi2p tbuf tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* switches: standard-Vt 48/0.5, four fingers of 12 um with shared diffusions.  Ron about 0.06 R_LSB
-* at ss, 125 C, 1.71 V (row 0.1, F7).  Folding matters for leakage at 125 C: a single 60 um finger
+* switches: standard-Vt 48/0.5, four fingers of 12 um with shared diffusions.  Ron up to 0.06 R_LSB
+* (ron: ff_hot at 125 C, low R; row 0.1, F7).  Folding matters for leakage at 125 C: a single 60 um finger
 * (17 um^2 and 120 um of junction edge on each chain node) leaked enough to bend the 127 -> 128 step
 * (doc/failures.md); inner strips face gates, not isolation, so only the outer source edges count.
 xmss mid tbuf bot vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74

@@ -42,9 +42,9 @@ run is **SIGNOFF OPEN**: not signed off; what fails is on `signoff/pending`.
 | tc_trimmed: box TC at the procedure's code | ≤ 20 ppm/°C | 3.70 (ff_hot); tt 2.06 | met on the schematic; the extracted core is not drawn yet |
 | vref_untrimmed_spread: σ/mean at 27 °C, code 128 | ≤ 0.5 % | 1.05 % (tt, 30 samples) | **missed**, pending |
 | trim_bracket: codes 0/255 bracket zero TC | ≥ 0 ppm/°C | 119 (ss_cold, sample 5) | met |
-| tc_step_max | ≤ 3 ppm/°C | 1.87 (tt) | met |
-| tc_monotonic | ≥ 0 ppm/°C | 1.02 (ss_cold) | met |
-| psrr_dc at codes 0, 128, 255 | ≥ 50 dB | 50.5 (ss_cold, code 0) | met, thin |
+| tc_step_max | ≤ 3 ppm/°C | 1.79 (ff_hot) | met |
+| tc_monotonic | ≥ 0 ppm/°C | 1.04 (ss_cold) | met |
+| psrr_dc at codes 0, 128, 255 | ≥ 50 dB | 50.3 (ss_cold, code 0); tt 59.2 | met, thin |
 | pm_ptat_loop | ≥ 45° | 71.0 (ff_hot) | met |
 | pm_ctat_loop | ≥ 45° | 76.7 (ff_hot) | met |
 | startup: Vref within 1 % after the ramp, −40 and 125 °C | ≤ 100 µs | 53.6 (ss_cold, −40 °C) | met |
@@ -59,7 +59,7 @@ run is **SIGNOFF OPEN**: not signed off; what fails is on `signoff/pending`.
 | noise_stretch, 0.1–10 Hz (stretch, tt) | ≤ 30 µV | 74.1 | missed (stretch, gates nothing) |
 | *own:* startup_offset, 3σ offsets towards off, −40 °C | ≤ 100 µs | 53.5 (ss_cold) | met |
 | *own:* startup_end_level / startup_dc_level | ≤ 1 % / 0.95–1.05 V | 2.4e-4 % / 0.993–1.007 V | met |
-| *own:* curvature_bow at code 128 | ≤ 1.0 mV | 0.55 (ff_hot); 4.8 mV with pair 2 scaled down | met (`signoff sim ... curvature`, each corner) |
+| *own:* curvature_bow at code 128 | ≤ 1.0 mV | 0.55 (ff_hot); 4.3–4.8 mV with pair 2 scaled down | met |
 
 The T·lnT term at work (`make vref`, tt, schematic): Vref's bow over −40 to 125 °C at code 128 is
 0.31 mV as built, and 4.57 mV with pair 2's tail scaled from 3 units to 0.21 (k from 0.23 to 0.016)
