@@ -25,5 +25,8 @@ until ``vb`` shows that Q2 conducts, and while on it also ties the amplifier's o
 its running level.  The bench ``startup_off`` runs the start-up with both pairs' output-side inputs
 made narrower from the bench (3-sigma offsets towards off: 1.6 mV on pair 1, 3 mV on pair 2, at
 -40 °C); the rows ``startup_offset`` (100 µs) and ``startup_offset_end_level`` hold it.  State:
-fixed; the planted fault "core start-up pull-down too weak", which must fail these runs, is not
+fixed.  One finding went the other way: with the core's start-up switched off by hand (not
+committed), the core still started at tt, -40 °C, from a 10 µs and from a 1 ms ramp, with pair-1
+width skews up to 0.6 (far beyond 3 sigma), so these runs do not yet show a case that only the
+start-up ends.  The planted fault "core start-up pull-down too weak" needs such a case and is not
 built yet (signoff/pending: fault-core-startup).
