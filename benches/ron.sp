@@ -15,39 +15,22 @@ xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=1
 cload vref 0 10p
 .control
+* tops: the upper node of bits 1..7 (the lower one of bit i is b<i>)
+set tops = ( b2 b3 b4 b5 b6 b7 n4 )
 alterparam trim_drv code=1
 reset
 op
 let lsb = v(xdut.xcore.xres.b1) - v(xdut.xcore.xres.m0)
-let r = v(xdut.xcore.xres.m0)/lsb
-let rmax = r
-let r = (v(xdut.xcore.xres.b2) - v(xdut.xcore.xres.b1))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.b3) - v(xdut.xcore.xres.b2))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.b4) - v(xdut.xcore.xres.b3))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.b5) - v(xdut.xcore.xres.b4))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.b6) - v(xdut.xcore.xres.b5))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.b7) - v(xdut.xcore.xres.b6))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.n4) - v(xdut.xcore.xres.b7))/lsb
-if r > rmax
-  let rmax = r
+* bit 0's series switch, then bits 1..7's bypass switches (top -> bottom node)
+let rmax = v(xdut.xcore.xres.m0)/lsb
+set i = 1
+foreach top $tops
+  let r = (v(xdut.xcore.xres.$top) - v(xdut.xcore.xres.b{$i}))/lsb
+  if r > rmax
+    let rmax = r
+  end
+  let ni = $i + 1
+  set i = "$&ni"
 end
 set rmax1 = "$&rmax"
 echo "ron_ratio_code1 = $rmax1"
@@ -55,34 +38,16 @@ alterparam trim_drv code=254
 reset
 op
 let lsb = (v(xdut.xcore.xres.b2) - v(xdut.xcore.xres.m1))/2
+* bit 0's bypass switch, then bits 1..7's series switches (m<i> -> b<i>)
 let rmax = v(xdut.xcore.xres.b1)/lsb
-let r = (v(xdut.xcore.xres.m1) - v(xdut.xcore.xres.b1))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.m2) - v(xdut.xcore.xres.b2))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.m3) - v(xdut.xcore.xres.b3))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.m4) - v(xdut.xcore.xres.b4))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.m5) - v(xdut.xcore.xres.b5))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.m6) - v(xdut.xcore.xres.b6))/lsb
-if r > rmax
-  let rmax = r
-end
-let r = (v(xdut.xcore.xres.m7) - v(xdut.xcore.xres.b7))/lsb
-if r > rmax
-  let rmax = r
+set i = 1
+repeat 7
+  let r = (v(xdut.xcore.xres.m{$i}) - v(xdut.xcore.xres.b{$i}))/lsb
+  if r > rmax
+    let rmax = r
+  end
+  let ni = $i + 1
+  set i = "$&ni"
 end
 echo "ron_ratio_code254 = $&rmax"
 if $rmax1 > rmax
@@ -92,14 +57,15 @@ echo "ron_ratio_max = $&rmax"
 alterparam trim_drv code=255
 reset
 op
+* leakage: sum over bits 1..7 of 2^i*V(segment 0) - V(segment i), segment i = top -> m<i>
 let s0 = v(xdut.xcore.xres.b1) - v(xdut.xcore.xres.m0)
-let lk = 2*s0 - (v(xdut.xcore.xres.b2) - v(xdut.xcore.xres.m1))
-let lk = lk + 4*s0 - (v(xdut.xcore.xres.b3) - v(xdut.xcore.xres.m2))
-let lk = lk + 8*s0 - (v(xdut.xcore.xres.b4) - v(xdut.xcore.xres.m3))
-let lk = lk + 16*s0 - (v(xdut.xcore.xres.b5) - v(xdut.xcore.xres.m4))
-let lk = lk + 32*s0 - (v(xdut.xcore.xres.b6) - v(xdut.xcore.xres.m5))
-let lk = lk + 64*s0 - (v(xdut.xcore.xres.b7) - v(xdut.xcore.xres.m6))
-let lk = lk + 128*s0 - (v(xdut.xcore.xres.n4) - v(xdut.xcore.xres.m7))
+let lk = 0
+set i = 1
+foreach top $tops
+  let lk = lk + 2^$i*s0 - (v(xdut.xcore.xres.$top) - v(xdut.xcore.xres.m{$i}))
+  let ni = $i + 1
+  set i = "$&ni"
+end
 let lemv = 1000*lk
 echo "leak_err_mv = $&lemv"
 .endc
