@@ -22,7 +22,7 @@ run within 1 % of the operating point) and ``startup_dc_level`` (the operating p
 Without mismatch both input pairs balance and the core starts by itself, so a start-up circuit that
 releases too early, or does nothing, goes unseen.  The core's start-up (``bgr_ptat``) now stays on
 until ``vb`` shows that Q2 conducts, and while on it also ties the amplifier's output to a replica of
-its running level.  The bench ``startup_off`` runs the start-up with both pairs' output-side inputs
+its running level.  The startup bench runs the start-up a second time with both pairs' output-side inputs
 made narrower from the bench (3-sigma offsets towards off: 1.6 mV on pair 1, 3 mV on pair 2, at
 -40 °C); the rows ``startup_offset`` (100 µs) and ``startup_offset_end_level`` hold it.  State:
 fixed.  One finding went the other way: with the core's start-up switched off by hand (not

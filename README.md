@@ -92,7 +92,7 @@ tests); `make bench B=codes C=ss_cold` runs one bench at one corner.
 | path | what |
 |---|---|
 | `spice/` | one block a file, hand-written: `bgr` (top), `bgr_bias`, `bgr_core` (`bgr_amp`, `bgr_pnp`, `bgr_res`, `bgr_trimbit`), `bgr_ptat`, `bgr_ctat` |
-| `benches/` | plain ngspice decks, one per bench the rows name (`vref mc bracket codes psrr stab startup idd ron headroom noise`), `startup_off` and `curvature`; `trim.tcl` is the trim command bench |
+| `benches/` | plain ngspice decks, one per bench the rows name (`vref mc bracket codes psrr stab startup idd ron headroom noise`) and `curvature`; `trim.tcl` is the trim command bench |
 | `trim/trim.tcl` | the production trim procedure: codes 0 and 255 at −40/27/125 °C → the code that zeroes the end-point slope |
 | `tests/` | tcltest: the trim procedure (`tests/trim`); the measurements of stab, codes and bracket run on known loops and known TC curves (`tests/benches`); inputs in `tests/cases/`; `tclsh tests/all.tcl` runs them |
 | `signoff/` | `bandgap.toml` (cells, benches, the project's own rows), the locked limits' copy, `pending` |

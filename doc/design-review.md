@@ -18,5 +18,5 @@ in CI's clean clone, on the schematic at tt, ss_cold and ff_hot (the README's re
 | F8 | floating or mid-level trim pin | `idd.idd_float_ua`, `vref.vref_float_v` | closed for the open pin: the pin reads 0 (Vref = code 0 value), idd 9.4 µA; a pin held at mid-level is not simulated yet |
 | F9 | PSRR from copies outside the loops | `psrr.psrr_db` at codes 0, 128, 255 | met, thin: 50.3 dB at ss_cold code 0 (row 50, budget 60 not met); L = 4 µm cascodes (doc/failures.md, entries 5 and 12) |
 | F10 | untrimmed σ budget | `mc.vref_v`, 30 samples | open: σ/mean 1.05 % (row 0.5 %); listed in signoff/pending |
-| F11 | start-up budget | `startup.t_settle_us` at −40 and 125 °C, `startup_off` | closed on the schematic: ≤ 54 µs (row 100), ≤ 54 µs with 3σ offsets towards off |
+| F11 | start-up budget | `startup.t_settle_us` at −40 and 125 °C, `startup.t_settle_off_us` | closed on the schematic: ≤ 54 µs (row 100), ≤ 54 µs with 3σ offsets towards off |
 | F12 | trimmed-TC budget | `trim.tc_box_ppm`, `curvature.bow_mv` | closed on the schematic: bow 0.31–0.55 mV over the corners (row curvature_bow ≤ 1.0); trimmed 2.1–3.7 ppm/°C; the extracted core is not drawn yet |
