@@ -1,6 +1,6 @@
 # stab.test -- tests of the loop-gain measurement in benches/stab.sp.
 #
-# The bench's .control section, as committed, is run by ngspice on known ideal loops
+# The bench's .control section, as committed, is run by ngspice (deck.tcl) on known ideal loops
 # (tests/cases/stab/known_loops.sp) that use the bench's node and probe names.  The expected
 # phase margins are computed here in closed form from the loops' two poles, never by the bench.
 
@@ -9,41 +9,11 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $here]]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
-# The .control ... .endc lines of the committed bench.
-proc bench_control {} {
-    set f [open [file join $::root benches stab.sp]]
-    set text [read $f]
-    close $f
-    if {![regexp {(?s)\n(\.control\n.*?\n\.endc)\n} $text - ctl]} {
-        error "benches/stab.sp has no .control section"
-    }
-    return $ctl
-}
-
-# Run the bench's measurement on the known loops with the given .param overrides;
-# return a dict of every "name = number" it printed, plus "errors" (count of error lines).
+# The bench's measurement on the known loops with the given .param overrides.
 proc measure {params} {
-    set f [open [file join $::root tests cases stab known_loops.sp]]
-    set loops [read $f]
-    close $f
-    set deck [file join [makeDirectory stabrun] deck.sp]
-    set out [open $deck w]
-    puts $out $loops
-    puts $out ".param $params"
-    puts $out [bench_control]
-    puts $out ".end"
-    close $out
-    catch {exec ngspice -b $deck 2>@1} log
-    set res [dict create errors [regexp -all -line {^Error} $log]]
-    foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-        if {[string is double -strict $v]} {
-            dict set res $k $v
-        }
-    }
-    return $res
+    run_control stab {tests/cases/stab/known_loops.sp} $params
 }
 
 # Phase margin of T = a0/((1 + j f/f1)(1 + j f/f2)), closed form: |T| = 1 solves a quadratic
@@ -55,10 +25,6 @@ proc pm_exact {a0 f1 f2} {
     set f [expr {sqrt($x)}]
     set pi [expr {acos(-1)}]
     return [expr {180.0 - (atan($f/$f1) + atan($f/$f2)) * 180.0/$pi}]
-}
-
-proc near {a b tol} {
-    expr {abs($a - $b) <= $tol}
 }
 
 test stab-known-1 {both loops' margins match the closed form (84.4 and 70.7 deg)} -body {

@@ -1,10 +1,12 @@
-* known_tc_drv: the Vref of known_tc_pins.sp, with the pins driven as benches/bracket.sp drives the
-* macro (benches/trim_drv.inc, code by alterparam), for tests/benches/tc.test.
+* known_tc: a Vref whose end-point TC is known at every code, for tests/benches/tc.test; its pins
+* t0..t7 are driven by pins_direct.sp (as benches/codes.sp drives the macro) or pins_drv.sp (as
+* benches/bracket.sp does).
 *   Vref = 1 V + TC(code)*1e-6*(T - 27 C), TC(code) = a + b*code + d*(code >= 128)
+* so the end-point TC 1e6*(V(125) - V(-40))/(V(27)*165) is TC(code) exactly; every step is b but the
+* step 127 -> 128, which is b + d.
 .param vdd=1.8 a=-200 b=1.6 d=0
 vdd vdd 0 {vdd}
-xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=0
-* the pins' code, read with 1 GOhm loads (no current through the 1 kOhm)
+* the pins' code, read with 1 GOhm loads (no current through the drivers' 1 kOhm)
 rl0 t0 0 1g
 rl1 t1 0 1g
 rl2 t2 0 1g
