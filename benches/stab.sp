@@ -23,62 +23,50 @@ vprc vc vcd dc 0 ac 0
 iprc 0 vc dc 0 ac 0
 .control
 op
-* ---- PTAT loop ----
-alter @vprp[acmag] = 1
-ac dec 40 1 100meg
-let va1 = v(aoa)
-let vb1 = v(aob)
-set pv = $curplot
-alter @vprp[acmag] = 0
-alter @iprp[acmag] = 1
-ac dec 40 1 100meg
-let ib2 = vprp#branch
-let tv = -{$pv}.va1/{$pv}.vb1
-let ti = ib2/(1 - ib2)
-let tl = (tv*ti - 1)/(tv + ti + 2)
-let tmag = db(tl)
-let tph = 180/pi*cph(tl)
-meas ac ugf_p when tmag=0 fall=1
-meas ac ph_p find tph at=ugf_p
-let pm = 180 + ph_p
-* a loop whose DC phase is not near 0 has positive feedback there: it has no margin
-if abs(tph[0]) > 90
-  echo "positive feedback at DC"
-  let pm = 0
+* one pass a loop (1: PTAT, 2: CTAT): lp names it; vpr, ipr: its probe; na, nb: driving and driven sides
+foreach k 1 2
+  if $k = 1
+    set lp = ptat
+    set vpr = vprp
+    set ipr = iprp
+    set na = aoa
+    set nb = aob
+  else
+    set lp = ctat
+    set vpr = vprc
+    set ipr = iprc
+    set na = vcd
+    set nb = vc
+  end
+  alter @{$vpr}[acmag] = 1
+  ac dec 40 1 100meg
+  let va1 = v($na)
+  let vb1 = v($nb)
+  set pv = $curplot
+  alter @{$vpr}[acmag] = 0
+  alter @{$ipr}[acmag] = 1
+  ac dec 40 1 100meg
+  let ib2 = {$vpr}#branch
+  let tv = -{$pv}.va1/{$pv}.vb1
+  let ti = ib2/(1 - ib2)
+  let tl = (tv*ti - 1)/(tv + ti + 2)
+  let tmag = db(tl)
+  let tph = 180/pi*cph(tl)
+  * measures named by loop, so a failed one cannot keep the other loop's value
+  meas ac ugf_$lp when tmag=0 fall=1
+  meas ac ph_$lp find tph at=ugf_$lp
+  let pm = 180 + ph_$lp
+  * a loop whose DC phase is not near 0 has positive feedback there: it has no margin
+  if abs(tph[0]) > 90
+    echo "positive feedback at DC"
+    let pm = 0
+  end
+  echo "pm_{$lp}_deg = $&pm"
+  let ugfk = ugf_$lp/1e3
+  echo "ugf_{$lp}_khz = $&ugfk"
+  let dcg = tmag[0]
+  echo "dc_gain_{$lp}_db = $&dcg"
+  alter @{$ipr}[acmag] = 0
 end
-echo "pm_ptat_deg = $&pm"
-let ugfk = ugf_p/1e3
-echo "ugf_ptat_khz = $&ugfk"
-let dcg = tmag[0]
-echo "dc_gain_ptat_db = $&dcg"
-alter @iprp[acmag] = 0
-* ---- CTAT loop ----
-alter @vprc[acmag] = 1
-ac dec 40 1 100meg
-let va1 = v(vcd)
-let vb1 = v(vc)
-set pv = $curplot
-alter @vprc[acmag] = 0
-alter @iprc[acmag] = 1
-ac dec 40 1 100meg
-let ib2 = vprc#branch
-let tv = -{$pv}.va1/{$pv}.vb1
-let ti = ib2/(1 - ib2)
-let tl = (tv*ti - 1)/(tv + ti + 2)
-let tmag = db(tl)
-let tph = 180/pi*cph(tl)
-meas ac ugf_c when tmag=0 fall=1
-meas ac ph_c find tph at=ugf_c
-let pm = 180 + ph_c
-* a loop whose DC phase is not near 0 has positive feedback there: it has no margin
-if abs(tph[0]) > 90
-  echo "positive feedback at DC"
-  let pm = 0
-end
-echo "pm_ctat_deg = $&pm"
-let ugfk = ugf_c/1e3
-echo "ugf_ctat_khz = $&ugfk"
-let dcg = tmag[0]
-echo "dc_gain_ctat_db = $&dcg"
 .endc
 .end

@@ -61,4 +61,10 @@ test stab-no-crossing {a loop gain that never reaches 1 gives no margin and an e
     list [dict exists $r pm_ptat_deg] [expr {[dict get $r errors] > 0}]
 } -result {0 1}
 
+test stab-no-crossing-ctat {the second loop failing to cross keeps nothing of the first loop's figures} -body {
+    set r [measure "a0p=1000 f1p=10 f2p=100k a0c=0.5 f1c=50 f2c=40k"]
+    list [near [dict get $r pm_ptat_deg] [pm_exact 1000 10 100e3] 0.3] [dict exists $r pm_ctat_deg] \
+         [expr {[dict get $r errors] > 0}]
+} -result {1 0 1}
+
 cleanupTests
