@@ -6,9 +6,9 @@
 #     and the box-method TC is printed: 1e6*(max V - min V)/(V(27)*165).
 # It reads signoff's $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the leaves), works
 # in $SIGNOFF_DIR and exits non-zero when a simulation or the procedure fails.
-# c0 = (R3 + 8 Ron)/R_LSB = (917.6 + 0.2) kOhm / 1 kOhm: a resistor ratio, the same at every corner.
+# c0 = (R3 + 8 Ron)/R_LSB = (888 + 0.2) kOhm / 1 kOhm: a resistor ratio, the same at every corner.
 
-set C0 918
+set C0 888
 set root [pwd]
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists ::env($v)]} {

@@ -1,9 +1,7 @@
-* bgr_trimbit: one trim pin's buffer and its pair of equal R4 switches (architecture, F8).
-* Ports: vdd vss t top mid bot
-*   t    the trim pin; top/mid/bot: the segment runs top -> mid, the series switch mid -> bot and
-*        the bypass switch top -> bot.  Bit high: series on, bypass off (segment in the path);
-*        bit low: bypass on.  One switch Ron is in the path at every code, so Ron is no trim error.
 .subckt bgr_trimbit vdd vss t top mid bot
+* The segment runs top -> mid, the series switch mid -> bot and the bypass switch top -> bot.  A high
+* bit turns the series switch on and the bypass off, so exactly one equal switch is in the path at
+* every code and its Ron is no trim error.
 * first inverter: long L, so a pin held at mid-level draws well under 1 uA (F8).  The NMOS gate
 * (2/8, ~130 fF to vss) is five times the PMOS one (0.42/8, to the n-well at vdd), so an open pin
 * couples to under 0.2*vdd during a supply ramp, tb rises and the keeper takes hold.  (With equal
