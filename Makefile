@@ -1,7 +1,7 @@
 # lirbandgap: targets.  signoff, ngspice and tclsh must be on PATH (see README, "Tools").
 CONFIG := signoff/bandgap.toml
 
-.PHONY: help vref test signoff bench lock clean
+.PHONY: help vref test signoff bench lock clean layout picture mc-breakdown crossings startup-need noise-breakdown
 
 help:
 	@echo "make vref      the reference's main bench (Vref over temperature) at tt, on the schematic"
@@ -9,10 +9,17 @@ help:
 	@echo "make signoff   signoff run on every configuration in signoff/ (what CI does after the tests)"
 	@echo "make bench B=name [C=corner]   one bench at one corner while designing"
 	@echo "make lock      compare the project's copy of the locked limits with ../shared/lock"
+	@echo "make layout    the drawn core's GDS (build/layout/bgr_core.gds) from layout/*.tcl"
+	@echo "Records kept outside CI (results in doc/records.md):"
+	@echo "make mc-breakdown   untrimmed Vref spread by device group, 30 samples at tt, schematic"
+	@echo "make crossings      the short benches at the crossings of benches/records.toml"
+	@echo "make startup-need   start-up with each start-up circuit removed, corners and crossings"
+	@echo "make noise-breakdown  0.1-10 Hz output noise by device at tt"
 
-vref:
+vref: layout
 	signoff sim $(CONFIG) vref --corner tt
 	signoff sim $(CONFIG) curvature --corner tt
+	signoff sim benches/records.toml curvature_off --corner tt --schematic
 
 test:
 	tclsh tests/all.tcl
@@ -21,7 +28,16 @@ C ?= tt
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
-signoff:
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the drawn core's GDS, from the Magic scripts under layout/
+layout: build/layout/bgr_core.gds
+build/layout/bgr_core.gds: layout/bgr_core.tcl layout/bgr_amp.tcl layout/bgr_pnp.tcl layout/bgr_res.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/bgr_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+signoff: layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; \
@@ -32,3 +48,18 @@ lock:
 
 clean:
 	rm -rf build
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/bgr_core.gds doc/bgr_core.png
+
+mc-breakdown:
+	tclsh scripts/mc_breakdown.tcl
+
+crossings: layout
+	tclsh scripts/crossings.tcl
+
+startup-need:
+	tclsh scripts/startup_need.tcl
+
+noise-breakdown: layout
+	tclsh scripts/noise_breakdown.tcl

@@ -8,8 +8,8 @@ cload vref 0 10p
 .control
 * TAILS: INPUTS AT THEIR OPERATING V_EB
 op
-let vsd1 = 1000*(v(vdd) - v(xdut.xcore.xamp.t1))
-let vsd2 = 1000*(v(vdd) - v(xdut.xcore.xamp.t2))
+let vsd1 = 1000*(v(vdd) - v(xdut.xcore.xamp_t1))
+let vsd2 = 1000*(v(vdd) - v(xdut.xcore.xamp_t2))
 let m = vsd1
 if vsd2 < m
   let m = vsd2

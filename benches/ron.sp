@@ -20,12 +20,12 @@ set tops = ( b2 b3 b4 b5 b6 b7 n4 )
 alterparam trim_drv code=1
 reset
 op
-let lsb = v(xdut.xcore.xres.b1) - v(xdut.xcore.xres.m0)
+let lsb = v(xdut.xcore.xres_b1) - v(xdut.xcore.xres_m0)
 * bit 0's series switch, then bits 1..7's bypass switches (top -> bottom node)
-let rmax = v(xdut.xcore.xres.m0)/lsb
+let rmax = v(xdut.xcore.xres_m0)/lsb
 set i = 1
 foreach top $tops
-  let r = (v(xdut.xcore.xres.$top) - v(xdut.xcore.xres.b{$i}))/lsb
+  let r = (v(xdut.xcore.xres_$top) - v(xdut.xcore.xres_b{$i}))/lsb
   if r > rmax
     let rmax = r
   end
@@ -37,12 +37,12 @@ echo "ron_ratio_code1 = $rmax1"
 alterparam trim_drv code=254
 reset
 op
-let lsb = (v(xdut.xcore.xres.b2) - v(xdut.xcore.xres.m1))/2
+let lsb = (v(xdut.xcore.xres_b2) - v(xdut.xcore.xres_m1))/2
 * bit 0's bypass switch, then bits 1..7's series switches (m<i> -> b<i>)
-let rmax = v(xdut.xcore.xres.b1)/lsb
+let rmax = v(xdut.xcore.xres_b1)/lsb
 set i = 1
 repeat 7
-  let r = (v(xdut.xcore.xres.m{$i}) - v(xdut.xcore.xres.b{$i}))/lsb
+  let r = (v(xdut.xcore.xres_m{$i}) - v(xdut.xcore.xres_b{$i}))/lsb
   if r > rmax
     let rmax = r
   end
@@ -58,11 +58,11 @@ alterparam trim_drv code=255
 reset
 op
 * leakage: sum over bits 1..7 of 2^i*V(segment 0) - V(segment i), segment i = top -> m<i>
-let s0 = v(xdut.xcore.xres.b1) - v(xdut.xcore.xres.m0)
+let s0 = v(xdut.xcore.xres_b1) - v(xdut.xcore.xres_m0)
 let lk = 0
 set i = 1
 foreach top $tops
-  let lk = lk + 2^$i*s0 - (v(xdut.xcore.xres.$top) - v(xdut.xcore.xres.m{$i}))
+  let lk = lk + 2^$i*s0 - (v(xdut.xcore.xres_$top) - v(xdut.xcore.xres_m{$i}))
   let ni = $i + 1
   set i = "$&ni"
 end

@@ -9,7 +9,7 @@ set groups {
     ctat_copies {bgr_ctat {xmm xmmc xmd xmdc xmr xmrc xrsm xrsd xrsr}}
     q3_copy {bgr_ctat {xm3 xm3c xrs3}}
     ptat_copies {bgr_ptat {xmm xmmc xma xmac xmb xmbc xmp xmpc xrsm xrsa xrsb xrsp}}
-    ptat_stage2 {bgr_ptat {xmcs xrs}}
+    ptat_stage2 {bgr_ptat {xmcs xrs xrz}}
     pair1 {bgr_amp {xm1 xm2}}
     pair2 {bgr_amp {xm3 xm4}}
     amp_load {bgr_amp {xmn_d xmn_o xrl_*}}

@@ -12,7 +12,7 @@ set out [file normalize build/startup-need]
 set cases {
     as_built {}
     no_bias_startup {bgr_bias {xmst xmstc}}
-    no_core_startup {bgr_ptat {xmst xmpc} bgr_ctat {xmsw}}
+    no_core_startup {bgr_ptat {xmst xmtie} bgr_ctat {xmsw}}
 }
 
 proc disable {devices cell line} {

@@ -28,9 +28,4 @@ xrl_d1 nsd rdm vss sky130_fd_pr__res_high_po w=0.69 l=124.7
 xrl_d2 rdm vss vss sky130_fd_pr__res_high_po w=0.69 l=124.7
 xrl_o1 nso rom vss sky130_fd_pr__res_high_po w=0.69 l=124.7
 xrl_o2 rom vss vss sky130_fd_pr__res_high_po w=0.69 l=124.7
-* estimated wire loads (schematic only)
-cw_t1 t1 vss 30f
-cw_t2 t2 vss 20f
-cw_nd nd vss 30f
-cw_ao ao vss 30f
 .ends bgr_amp

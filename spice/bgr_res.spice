@@ -244,8 +244,4 @@ xr4_0_4 b1 m0 vss sky130_fd_pr__res_high_po w=1.41 l=33.53
 xr4_0_5 b1 m0 vss sky130_fd_pr__res_high_po w=1.41 l=33.53
 xr4_0_6 b1 m0 vss sky130_fd_pr__res_high_po w=1.41 l=33.53
 xr4_0_7 b1 m0 vss sky130_fd_pr__res_high_po w=1.41 l=33.53
-* estimated wire loads (schematic only)
-cw_va va vss 50f
-cw_e1 e1 vss 50f
-cw_vc vc vss 50f
 .ends bgr_res

@@ -49,8 +49,4 @@ for {set bit 7} {$bit >= 0} {incr bit -1} {
         }
     }
 }
-puts "* estimated wire loads (schematic only)"
-puts "cw_va va vss 50f"
-puts "cw_e1 e1 vss 50f"
-puts "cw_vc vc vss 50f"
 puts ".ends bgr_res"
