@@ -1,6 +1,4 @@
-* bracket: end-point TCs at codes 0 and 255; bracket_ppm = min(|TC0|, |TC255|) when they have
-* opposite signs, else minus it (specification, Figures).  TC = 1e6*(V(125) - V(-40))/(V(27)*165),
-* V(125) - V(-40) from one DC sweep, carried in uV (variables keep six digits).
+* bracket: end-point TCs at codes 0 and 255, and how well they bracket zero
 .include spice/bgr.spice
 .include benches/trim_drv.inc
 vdd vdd 0 {vdd}
@@ -8,6 +6,8 @@ xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=0
 cload vref 0 10p
 .control
+* TC = 1e6*(V(125) - V(-40))/(V(27)*165); V(125) - V(-40) comes from one DC sweep and is carried
+* in uV, because a variable keeps six digits
 foreach code 0 255
   alterparam trim_drv code=$code
   reset

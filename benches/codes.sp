@@ -1,11 +1,9 @@
-* codes: end-point TC at every code 0..255; prints the largest step |TC(c+1) - TC(c)| and the
-* smallest signed step (TC(c+1) - TC(c))*sign(TC255 - TC0) (specification, Figures).
-* The pins are driven by plain sources behind 1 kOhm and changed with alter (a static bench).
-* tc_step_min_code names the code at the upper end of the smallest step.
+* codes: end-point TC at every code, its largest step and its smallest step along the code
 .include spice/bgr.spice
 vdd vdd 0 {vdd}
 xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
 cload vref 0 10p
+* the pins: plain sources behind 1 kOhm, changed with alter (a static bench)
 rt0 t0 p0 1k
 rt1 t1 p1 1k
 rt2 t2 p2 1k

@@ -1,12 +1,11 @@
-* idd: supply current, settled, from a transient that starts at 0 V (10 us supply ramp, uic):
-* the mean over the last 20 us of 400 us, code 128; and the same for a macro with every trim
-* pin left open (F8), on its own supply.
+* idd: settled supply current after a 10 us ramp from 0 V, driven pins and open pins
 .include spice/bgr.spice
 .include benches/trim_drv.inc
 vdd vdd 0 pwl(0 0 10u {vdd})
 xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
 cload vref 0 10p
+* a second macro with every trim pin left open, on its own supply
 vddf vddf 0 pwl(0 0 10u {vdd})
 xflt vddf 0 vreff f0 f1 f2 f3 f4 f5 f6 f7 bgr
 cloadf vreff 0 10p

@@ -1,4 +1,4 @@
-* mc: untrimmed Vref at 27 C, code 128: one value a mismatch sample (signoff draws the samples).
+* mc: untrimmed Vref at 27 C, code 128, one value a mismatch sample
 .include spice/bgr.spice
 .include benches/trim_drv.inc
 vdd vdd 0 {vdd}

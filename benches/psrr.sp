@@ -1,6 +1,4 @@
-* psrr: DC supply rejection at codes 0, 128 and 255: 20*log10(dVDD/dVref) from operating points
-* at the corner's supply +-10 mV (a DC difference, so no capacitor or pole takes part), both points
-* in one DC sweep of the supply.
+* psrr: DC supply rejection of Vref at codes 0, 128 and 255
 .include spice/bgr.spice
 .include benches/trim_drv.inc
 vdd vdd 0 {vdd}
@@ -8,6 +6,7 @@ xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=0
 cload vref 0 10p
 .control
+* both supply points (+-10 mV) in one DC sweep, so no capacitor or pole takes part
 op
 set vnom = "$&v(vdd)"
 let lo = $vnom - 0.01

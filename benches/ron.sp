@@ -1,13 +1,4 @@
-* ron: every R4 switch's on-resistance over the LSB segment's resistance, from node voltages in the
-* running macro (one current I_C flows through the whole R4 chain, so resistances are in the ratio
-* of the voltages across them):
-*   code 1:   bit 0's series switch and bits 1..7's bypass switches are on; R_LSB = V(bit 0 segment)
-*   code 254: bit 0's bypass switch and bits 1..7's series switches are on; R_LSB = V(bit 1 segment)/2
-* ron_ratio_max is the largest of the 16 ratios.  leak_err_mv, at code 255 (every bypass off): the
-* voltage lost across R4 to leakage, sum over bits of (2^i*V(seg 0) - V(seg i)); the bits are
-* binary multiples of one unit resistor, so without leakage each term is zero.
-* Nodes of bgr_res: bit i runs top_i -> m_i (segment), m_i -> bot_i (series switch), top_i -> bot_i
-* (bypass); top_7 = n4, top_i = b(i+1), bot_i = b(i), bot_0 = vss.
+* ron: R4 switch on-resistance over the LSB segment, and the leakage error at code 255
 .include spice/bgr.spice
 .include benches/trim_drv.inc
 vdd vdd 0 {vdd}
@@ -15,6 +6,9 @@ xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=1
 cload vref 0 10p
 .control
+* One current I_C flows through the whole R4 chain, so resistances are in the ratio of the voltages
+* across them.  Bit i runs top_i -> m_i (segment), m_i -> bot_i (series switch) and top_i -> bot_i
+* (bypass), with top_7 = n4, top_i = b(i+1), bot_i = b(i), bot_0 = vss.
 * tops: the upper node of bits 1..7 (the lower one of bit i is b<i>)
 set tops = ( b2 b3 b4 b5 b6 b7 n4 )
 alterparam trim_drv code=1

@@ -1,12 +1,4 @@
-* stab: loop gain and phase margin of both feedback loops, code 128, 10 pF on Vref.
-* The leaves are wired here as in bgr, with one probe in each loop that keeps the DC point:
-*   PTAT loop: at ao, between the amplifier's output (core side, aoa) and the second stage (aob);
-*   CTAT loop: between the I_C copy (vcd) and the rest of vc (R3 and the OTA's sense input).
-* Each probe is a 0 V source vpr in series (driving side -> driven side) and a current source ipr
-* into the driven side.  Two AC runs (voltage, then current injection) give Middlebrook's voltage
-* and current loop gains, Tv = -v(a)/v(b) and Ti = -i_a/i_b, and the loop gain
-* T = (Tv*Ti - 1)/(Tv + Ti + 2), exact whatever the impedances on either side of the break.
-* PM = 180 + phase(T) where |T| falls through 1; tested on known loops in tests/benches/stab.test.
+* stab: loop gain and phase margin of both feedback loops, code 128, 10 pF on Vref
 .include spice/bgr.spice
 .include benches/trim_drv.inc
 vdd vdd 0 {vdd}
@@ -16,6 +8,10 @@ xptat vdd 0 vbc aob va vb vref bgr_ptat
 xctat vdd 0 vbp vbc vb vc vcd e3 vref bgr_ctat
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
 cload vref 0 10p
+* Probes that keep the DC point: the PTAT loop is broken at ao, between the amplifier's output (aoa)
+* and the second stage (aob); the CTAT loop between the I_C copy (vcd) and the rest of vc.  Each is a
+* 0 V source in series and a current source into the driven side: a voltage and a current injection
+* give Middlebrook's Tv and Ti, and T = (Tv*Ti - 1)/(Tv + Ti + 2) whatever the impedances.
 * probes: v(b) = v(a) + vpr; ipr pushes current into b
 vprp aob aoa dc 0 ac 0
 iprp 0 aob dc 0 ac 0

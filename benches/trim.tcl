@@ -1,13 +1,5 @@
 #!/usr/bin/env tclsh
-# trim: the production trim at this corner, on the transistors (a command bench of signoff).
-#  1. Vref at codes 0 and 255 at -40, 27 and 125 C (operating points), written as a readings file;
-#  2. the production procedure (tclsh trim/trim.tcl -c0 918 FILE) picks the code, as on the tester;
-#  3. that code is swept from -40 to 125 C in 5 C steps, with V(27) from its own operating point,
-#     and the box-method TC is printed: 1e6*(max V - min V)/(V(27)*165).
-# It reads signoff's $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the leaves), works
-# in $SIGNOFF_DIR and exits non-zero when a simulation or the procedure fails.
-# c0 = (R3 + 8 Ron)/R_LSB = (888 + 0.2) kOhm / 1 kOhm: a resistor ratio, the same at every corner.
-
+# c0 = (R3 + one switch Ron)/R_LSB = (888 + 0.2) kOhm / 1 kOhm: a resistor ratio, the same at every corner
 set C0 888
 set root [pwd]
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {

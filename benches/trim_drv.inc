@@ -1,7 +1,6 @@
-* trim_drv: the bench's drivers of the eight trim pins: a pad driver on the same supply as the
-* macro (so its high level follows a supply ramp) behind 1 kOhm of source resistance.
-* code: the trim code 0..255 (alterparam trim_drv code=N, then reset).
 .subckt trim_drv vdd t0 t1 t2 t3 t4 t5 t6 t7 code=128
+* a pad driver on the macro's own supply (its high level follows a ramp) behind 1 kOhm;
+* change the code with alterparam trim_drv code=N, then reset
 .param b0={floor(code/1)-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)}

@@ -1,5 +1,4 @@
-* vref: Vref at code 128 at -40, 27 and 125 C (operating points), and the floating-pin case:
-* a second macro with all eight trim pins open, powered up from 0 V (F8), read after 400 us.
+* vref: Vref at code 128 at -40, 27 and 125 C, and with every trim pin left open
 .include spice/bgr.spice
 .include benches/trim_drv.inc
 vdd vdd 0 {vdd}

@@ -5,38 +5,13 @@ snap internal
 
 # DRAWING HELPERS
 
-proc amp_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc amp_hwire {layer y x1 x2 {width 0.5}} {
-    set h [expr {$width / 2.0}]
-    amp_rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc amp_vwire {layer x y1 y2 {width 0.5}} {
-    set h [expr {$width / 2.0}]
-    amp_rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-# via1 with 0.32 um pads
-proc amp_via1 {x y} {
-    amp_rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    amp_rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    amp_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# via2 with 0.38 um pad on metal2 and 0.4 um on metal3
-proc amp_via2 {x y} {
-    amp_rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    amp_rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    amp_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+source [file join [file dirname [info script]] draw.tcl]
+proc amp_hwire {layer y x1 x2 {width 0.5}} {draw_hwire $layer $y $x1 $x2 $width}
+proc amp_vwire {layer x y1 y2 {width 0.5}} {draw_vwire $layer $x $y1 $y2 $width}
 
 proc amp_stack {x y} {
-    amp_via1 $x $y
-    amp_via2 $x $y
+    draw_via1 $x $y
+    draw_via2 $x $y
 }
 
 # generator instance with its bounding box's left edge at x, centred on y; returns its width
@@ -60,7 +35,7 @@ proc amp_tapline {kind a1 b1 a2 b2} {
         if {$layer eq "li"} {
             set g$along 0.165
         }
-        amp_rect $layer [expr {$a1 - $gx}] [expr {$b1 - $gy}] [expr {$a2 + $gx}] [expr {$b2 + $gy}]
+        draw_rect $layer [expr {$a1 - $gx}] [expr {$b1 - $gy}] [expr {$a2 + $gx}] [expr {$b2 + $gy}]
     }
 }
 
@@ -69,12 +44,6 @@ proc amp_ring {kind x1 y1 x2 y2} {
     amp_tapline $kind $x1 $y2 $x2 $y2
     amp_tapline $kind $x1 $y1 $x1 $y2
     amp_tapline $kind $x2 $y1 $x2 $y2
-}
-
-proc amp_pin {name layer x1 y1 x2 y2 index} {
-    amp_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # ROWS
@@ -111,9 +80,9 @@ proc amp_dummy {generator w x y xring} {
     global amp_dummy_l
     set strip [expr {$amp_dummy_l / 2.0 + 0.145}]
     set top [expr {$y + $w / 2.0 + [amp_padoffset $generator] + 0.115}]
-    amp_rect m1 [expr {$x - $strip - 0.115}] [expr {$y + $w / 2.0 - 0.5}] [expr {$x + $strip + 0.115}] $top
+    draw_rect m1 [expr {$x - $strip - 0.115}] [expr {$y + $w / 2.0 - 0.5}] [expr {$x + $strip + 0.115}] $top
     set outer [expr {$xring < $x ? $x - $strip : $x + $strip}]
-    amp_rect m1 [expr {min($xring, $outer)}] [expr {$y - 0.5}] [expr {max($xring, $outer)}] [expr {$y + 0.5}]
+    draw_rect m1 [expr {min($xring, $outer)}] [expr {$y - 0.5}] [expr {max($xring, $outer)}] [expr {$y + 0.5}]
 }
 
 # vias from a row's groups to its buses.  kinds maps a pattern letter to {source drain gate side},
@@ -125,12 +94,12 @@ proc amp_wire_row {generator w l y pattern centres kinds buses gatesvar} {
     set pad [expr {$w / 2.0 + [amp_padoffset $generator]}]
     foreach kind [lrange $pattern 1 end-1] x [lrange $centres 1 end-1] {
         lassign [dict get $kinds $kind] source drain gate side
-        amp_via1 [expr {$x - $pitch}] [expr {$y + [dict get $buses $source]}]
-        amp_via1 [expr {$x + $pitch}] [expr {$y + [dict get $buses $source]}]
-        amp_via1 $x [expr {$y + [dict get $buses $drain]}]
+        draw_via1 [expr {$x - $pitch}] [expr {$y + [dict get $buses $source]}]
+        draw_via1 [expr {$x + $pitch}] [expr {$y + [dict get $buses $source]}]
+        draw_via1 $x [expr {$y + [dict get $buses $drain]}]
         set ygate [expr {$side eq "t" ? $y + $pad : $y - $pad}]
         foreach xgate [list [expr {$x - $pitch / 2.0}] [expr {$x + $pitch / 2.0}]] {
-            amp_via1 $xgate $ygate
+            draw_via1 $xgate $ygate
             dict lappend gates $gate [list $xgate $ygate]
         }
     }
@@ -142,7 +111,7 @@ proc amp_buses {y buses source xrow xend xring} {
         amp_hwire m2 [expr {$y + $offset}] $xrow [expr {$net eq $source ? $xring : $xend}]
     }
     if {$source ne ""} {
-        amp_via1 $xring [expr {$y + [dict get $buses $source]}]
+        draw_via1 $xring [expr {$y + [dict get $buses $source]}]
     }
 }
 
@@ -180,7 +149,7 @@ proc amp_draw {} {
     set xright [expr {$xend + $gap + $ring}]
     set ring1top [expr {$yrow1 + 13.5 + $gap + $ring}]
     set width [expr {$xright + $well}]
-    amp_rect nwell 0 [expr {$ring1 - $well}] $width [expr {$ring1top + $well}]
+    draw_rect nwell 0 [expr {$ring1 - $well}] $width [expr {$ring1top + $well}]
     amp_ring nsub $xleft $ring1 $xright $ring1top
 
     # a tap between the rows keeps every channel within 15 um of one (latch-up)
@@ -200,7 +169,7 @@ proc amp_draw {} {
     set yrow2 [expr {$ring2 + $ring + $gap + 6.5}]
     set ring2top [expr {$yrow2 + 6.5 + $gap + $ring}]
     set centres2 [amp_row pair2 $pfet 12 20 $xrow $yrow2 0 $pattern1]
-    amp_rect nwell 0 [expr {$ring2 - $well}] $width [expr {$ring2top + $well}]
+    draw_rect nwell 0 [expr {$ring2 - $well}] $width [expr {$ring2top + $well}]
     amp_ring nsub $xleft $ring2 $xright $ring2top
     set buses2 {t2 3.5 nd 0.0 ao -3.5}
     amp_wire_row $pfet 12 20 $yrow2 $pattern1 $centres2 {A {t2 nd e1 t} B {t2 ao e3 b}} $buses2 gates
@@ -244,21 +213,21 @@ proc amp_draw {} {
     set head1 [expr {$xres - 62.295}]
     set head2 [expr {$xres + 62.295}]
     set head3 [expr {$xres + 64.4}]
-    amp_rect m1 [expr {$xleft + $ring}] [expr {$bar(0) - 0.295}] $head1 [expr {$bar(0) + 0.295}]
-    amp_rect m1 [expr {$xleft + $ring}] [expr {$bar(3) - 0.295}] $head1 [expr {$bar(5) + 0.295}]
-    amp_rect m1 $head2 [expr {$bar(0) - 0.295}] [expr {$xright3 - $ring}] [expr {$bar(0) + 0.295}]
-    amp_rect m1 $head2 [expr {$bar(5) - 0.295}] [expr {$xright3 - $ring}] [expr {$bar(5) + 0.295}]
-    amp_rect m1 $head2 [expr {$bar(2) - 0.295}] $head3 [expr {$bar(3) + 0.295}]
+    draw_rect m1 [expr {$xleft + $ring}] [expr {$bar(0) - 0.295}] $head1 [expr {$bar(0) + 0.295}]
+    draw_rect m1 [expr {$xleft + $ring}] [expr {$bar(3) - 0.295}] $head1 [expr {$bar(5) + 0.295}]
+    draw_rect m1 $head2 [expr {$bar(0) - 0.295}] [expr {$xright3 - $ring}] [expr {$bar(0) + 0.295}]
+    draw_rect m1 $head2 [expr {$bar(5) - 0.295}] [expr {$xright3 - $ring}] [expr {$bar(5) + 0.295}]
+    draw_rect m1 $head2 [expr {$bar(2) - 0.295}] $head3 [expr {$bar(3) + 0.295}]
     set x [expr {$xres + 63.3}]
-    amp_via1 $x $bar(1)
-    amp_via1 $x $bar(4)
+    draw_via1 $x $bar(1)
+    draw_via1 $x $bar(4)
     amp_vwire m2 $x $bar(1) $bar(4) 0.32
     foreach {i net dx} {1 nsd 0.6 2 nso 1.7} {
         set x [expr {$head0 + $dx}]
         set y [expr {$yrow3 + [dict get $buses3 $net]}]
         amp_stack $x $bar($i)
         amp_vwire m3 $x $bar($i) $y 0.4
-        amp_via2 $x $y
+        draw_via2 $x $y
     }
 
     # tails in their own n-well on vdd, right of the substrate ring
@@ -276,7 +245,7 @@ proc amp_draw {} {
     set tail2 [expr {($x0 + $x1) / 2.0}]
     set ring4right [expr {$x1 + $gap + $ring}]
     set ring4top [expr {$yrow4 + 7.0 + $gap + $ring}]
-    amp_rect nwell $xwell $ywell [expr {$ring4right + $well}] [expr {$ring4top + $well}]
+    draw_rect nwell $xwell $ywell [expr {$ring4right + $well}] [expr {$ring4top + $well}]
     amp_ring nsub $ring4left $ring4 $ring4right $ring4top
 
     set column(vdd) [expr {$tail1 - 3.0}]
@@ -287,21 +256,21 @@ proc amp_draw {} {
     set bus4(t2) [expr {$yrow4 - 2.0}]
     amp_hwire m2 $bus4(vdd) $ring4left [expr {$tail2 - 2.145}]
     foreach x [list $ring4left [expr {$tail1 - 4.29}] [expr {$tail1 + 4.29}] [expr {$tail2 - 2.145}]] {
-        amp_via1 $x $bus4(vdd)
+        draw_via1 $x $bus4(vdd)
     }
     amp_hwire m2 $bus4(t1) $tail1 $column(t1)
-    amp_via1 $tail1 $bus4(t1)
+    draw_via1 $tail1 $bus4(t1)
     amp_hwire m2 $bus4(t2) $tail2 [expr {$tail2 + 2.145}]
-    amp_via1 [expr {$tail2 + 2.145}] $bus4(t2)
+    draw_via1 [expr {$tail2 + 2.145}] $bus4(t2)
 
     # the vss rail covers the ring's implant, which would otherwise stand out of the cell's box
     set height [expr {$ring3top - $ring + $rail}]
 
     # vbp: tail gates up to the top edge
     set y [expr {$yrow4 + 6.5 + 0.32}]
-    amp_via1 [expr {$tail1 - 2.145}] $y
-    amp_via1 [expr {$tail1 + 2.145}] $y
-    amp_via1 $tail2 [expr {$yrow4 + 3.32}]
+    draw_via1 [expr {$tail1 - 2.145}] $y
+    draw_via1 [expr {$tail1 + 2.145}] $y
+    draw_via1 $tail2 [expr {$yrow4 + 3.32}]
     amp_hwire m2 $y [expr {$tail1 - 2.145}] $tail2 0.32
     amp_vwire m2 $tail2 [expr {$yrow4 + 3.32}] [expr {$height - 0.16}] 0.32
 
@@ -317,12 +286,12 @@ proc amp_draw {} {
             set x1 [lindex $centres1 0]
             amp_hwire m2 $y2 0.2 $x2 0.4
             amp_hwire m2 $y1 $x1 $x2 0.4
-            amp_via2 $x1 $y1
-            amp_via2 $x1 $y2
+            draw_via2 $x1 $y1
+            draw_via2 $x1 $y2
             amp_vwire m3 $x1 $y1 $y2 0.4
             set pin(vb) [list [expr {$y2 - 0.2}] [expr {$y2 + 0.2}]]
         } else {
-            amp_rect m2 0 [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+            draw_rect m2 0 [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
             set pin($net) [list [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]]
         }
     }
@@ -340,34 +309,34 @@ proc amp_draw {} {
     amp_vwire m3 $column(vdd) [expr {$rail / 2.0}] $bus4(vdd) 0.4
     foreach y [list $yrow1b $yrow1] {
         foreach net {nd ao t1} {
-            amp_via2 $column($net) [expr {$y + [dict get $buses1 $net]}]
+            draw_via2 $column($net) [expr {$y + [dict get $buses1 $net]}]
         }
     }
     foreach net {nd ao t2} {
-        amp_via2 $column($net) [expr {$yrow2 + [dict get $buses2 $net]}]
+        draw_via2 $column($net) [expr {$yrow2 + [dict get $buses2 $net]}]
     }
     foreach net {nd ao} {
-        amp_via2 $column($net) [expr {$yrow3 + [dict get $buses3 $net]}]
+        draw_via2 $column($net) [expr {$yrow3 + [dict get $buses3 $net]}]
     }
-    amp_via2 $column(nd) $ynd
+    draw_via2 $column(nd) $ynd
     foreach net {vdd t1 t2} {
-        amp_via2 $column($net) $bus4($net)
+        draw_via2 $column($net) $bus4($net)
     }
     amp_stack $column(vdd) [expr {$rail / 2.0}]
 
     # RAILS AND PORTS
-    amp_pin vdd m1 0 0 $width $rail 1
+    draw_pin vdd m1 0 0 $width $rail 1
     port use power
-    amp_pin vss m1 0 [expr {$height - $rail}] $width $height 2
+    draw_pin vss m1 0 [expr {$height - $rail}] $width $height 2
     port use ground
-    amp_pin vbp m2 [expr {$tail2 - 0.16}] [expr {$height - 0.32}] [expr {$tail2 + 0.16}] $height 3
+    draw_pin vbp m2 [expr {$tail2 - 0.16}] [expr {$height - 0.32}] [expr {$tail2 + 0.16}] $height 3
     set index 4
     foreach net {va vb e1 e3} {
         lassign $pin($net) y1 y2
-        amp_pin $net m2 0 $y1 0.4 $y2 $index
+        draw_pin $net m2 0 $y1 0.4 $y2 $index
         incr index
     }
-    amp_pin ao m3 [expr {$column(ao) - 0.2}] [expr {$height - 0.4}] [expr {$column(ao) + 0.2}] $height 8
+    draw_pin ao m3 [expr {$column(ao) - 0.2}] [expr {$height - 0.4}] [expr {$column(ao) + 0.2}] $height 8
 
     select clear
     box values 0 0 0 0

@@ -10,34 +10,9 @@ snap internal
 
 # DRAWING HELPERS
 
-proc core_rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]
-    paint $layer
-}
-
-proc core_hwire {layer y x1 x2 {width 0.4}} {
-    set h [expr {$width / 2.0}]
-    core_rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc core_vwire {layer x y1 y2 {width 0.4}} {
-    set h [expr {$width / 2.0}]
-    core_rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-# via1 with 0.32 um pads
-proc core_via1 {x y} {
-    core_rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    core_rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    core_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# via2 with 0.38 um pad on metal2 and 0.4 um on metal3
-proc core_via2 {x y} {
-    core_rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    core_rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    core_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+source [file join [file dirname [info script]] draw.tcl]
+proc core_hwire {layer y x1 x2 {width 0.4}} {draw_hwire $layer $y $x1 $x2 $width}
+proc core_vwire {layer x y1 y2 {width 0.4}} {draw_vwire $layer $x $y1 $y2 $width}
 
 # moves an instance's bounding box's lower-left to (x, y); returns the bounding box
 proc core_move {name x y} {
@@ -71,12 +46,6 @@ proc core_pin {name} {
         error "bgr_core: no pin $name"
     }
     return $pin
-}
-
-proc core_label {name layer x1 y1 x2 y2 index} {
-    core_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # CORE
@@ -131,8 +100,8 @@ proc core_draw {} {
         foreach pin $pins($net) {
             lassign $pin x1 y1 x2 y2
             set x [expr {($x1 + $x2) / 2.0}]
-            core_rect m2 $x1 $y1 $x2 [expr {$y + 0.19}]
-            core_via2 $x $y
+            draw_rect m2 $x1 $y1 $x2 [expr {$y + 0.19}]
+            draw_via2 $x $y
             lappend xs $x
         }
         set xstart [expr {[info exists column($net)] ? $column($net) : 0.2}]
@@ -144,62 +113,62 @@ proc core_draw {} {
         lassign [core_pin xamp/$net] x1 y1 x2 y2
         set y [expr {($y1 + $y2) / 2.0}]
         set x [expr {$net eq "e1" ? $column(e1) - 0.2 : 0}]
-        core_rect m2 $x $y1 $x2 $y2
-        core_via2 $column($net) $y
+        draw_rect m2 $x $y1 $x2 $y2
+        draw_via2 $column($net) $y
         core_vwire m3 $column($net) $track($net) $y
         set input($net) [list $y1 $y2]
     }
 
     # RAILS
     lassign [core_pin xres/vss] x1 y1 x2 y2
-    core_rect m1 0 $y1 $x1 $y2
+    draw_rect m1 0 $y1 $x1 $y2
     set vss_bottom $y1
     lassign [core_pin xamp/vss] x1 y1 x2 y2
-    core_rect m1 0 $y1 $x1 $y2
+    draw_rect m1 0 $y1 $x1 $y2
     set vss_top $y2
     lassign $vss_strap x1 x2
-    core_rect m1 $x1 $vss_bottom $x2 $vss_top
+    draw_rect m1 $x1 $vss_bottom $x2 $vss_top
 
     lassign $vdd_strap xv1 xv2
     lassign [core_pin xres/vdd] x1 y1 x2 y2
-    core_rect m1 0 $y1 $x1 $y2
+    draw_rect m1 0 $y1 $x1 $y2
     set vdd_rail [list 0 $y1 $x1 $y2]
     set vdd_bottom $y1
     foreach x [list [expr {$xv1 + 0.4}] [expr {$xv2 - 0.4}]] {
-        core_via1 $x [expr {($y1 + $y2) / 2.0}]
+        draw_via1 $x [expr {($y1 + $y2) / 2.0}]
     }
     lassign [core_pin xamp/vdd] x1 y1 x2 y2
-    core_rect m1 $xv1 $y1 $x1 $y2
+    draw_rect m1 $xv1 $y1 $x1 $y2
     foreach x [list [expr {$xv1 + 0.4}] [expr {$xv2 - 0.4}]] {
-        core_via1 $x [expr {($y1 + $y2) / 2.0}]
+        draw_via1 $x [expr {($y1 + $y2) / 2.0}]
     }
-    core_rect m2 $xv1 $vdd_bottom $xv2 $y2
+    draw_rect m2 $xv1 $vdd_bottom $xv2 $y2
 
     # The pnp array's guard ring joins the outer guard ring of the resistor rows, which is at vss
     # inside bgr_res, across the gap between the two blocks.
     set ybridge [expr {($pnp_y1 + $pnp_y2) / 2.0}]
-    core_rect m1 [expr {$res_x2 - 0.3}] [expr {$ybridge - 20.0}] [expr {$pnp_x1 + 0.7}] [expr {$ybridge + 20.0}]
+    draw_rect m1 [expr {$res_x2 - 0.3}] [expr {$ybridge - 20.0}] [expr {$pnp_x1 + 0.7}] [expr {$ybridge + 20.0}]
 
     # PORTS
-    core_label vdd m1 {*}$vdd_rail 1
+    draw_pin vdd m1 {*}$vdd_rail 1
     port use power
-    core_label vss m1 0 $vss_bottom [lindex $vss_strap 1] $vss_top 2
+    draw_pin vss m1 0 $vss_bottom [lindex $vss_strap 1] $vss_top 2
     port use ground
-    core_label vbp m2 {*}[core_pin xamp/vbp] 3
-    core_label ao m3 {*}[core_pin xamp/ao] 4
+    draw_pin vbp m2 {*}[core_pin xamp/vbp] 3
+    draw_pin ao m3 {*}[core_pin xamp/ao] 4
     set index 5
     foreach net {va vb e3} {
         lassign $input($net) y1 y2
-        core_label $net m2 0 $y1 0.4 $y2 $index
+        draw_pin $net m2 0 $y1 0.4 $y2 $index
         incr index
     }
     foreach net {vc vref} {
         set y $track($net)
-        core_label $net m3 0 [expr {$y - 0.2}] 0.4 [expr {$y + 0.2}] $index
+        draw_pin $net m3 0 [expr {$y - 0.2}] 0.4 [expr {$y + 0.2}] $index
         incr index
     }
     for {set k 0} {$k < 8} {incr k} {
-        core_label t$k m2 {*}[core_pin xres/t$k] $index
+        draw_pin t$k m2 {*}[core_pin xres/t$k] $index
         incr index
     }
 

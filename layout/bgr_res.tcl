@@ -5,49 +5,25 @@ snap internal
 
 # DRAWING HELPERS
 
-proc res_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# via1 with 0.32 um pads on metal1 and metal2
-proc res_via1 {x y} {
-    res_rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    res_rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    res_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# via2 with 0.38 um pads on metal2 and metal3
-proc res_via2 {x y} {
-    res_rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    res_rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    res_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# vertical and horizontal wires of a given width, centred on a line
-proc res_vwire {layer x y1 y2 {width 0.32}} {
-    set h [expr {$width / 2.0}]
-    res_rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-proc res_hwire {layer y x1 x2 {width 0.32}} {
-    set h [expr {$width / 2.0}]
-    res_rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
+source [file join [file dirname [info script]] draw.tcl]
+proc res_hwire {layer y x1 x2 {width 0.32}} {draw_hwire $layer $y $x1 $x2 $width}
+proc res_vwire {layer x y1 y2 {width 0.32}} {draw_vwire $layer $x $y1 $y2 $width}
+proc res_via2 {x y} {draw_via2 $x $y 0.38}
 
 # tap strip under a metal1 rail: kind psub or nsub, centred on y
 proc res_tap {kind x1 x2 y} {
-    res_rect ${kind}diff $x1 [expr {$y - 0.235}] $x2 [expr {$y + 0.235}]
-    res_rect ${kind}diffcont [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    res_rect li [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    res_rect viali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    res_rect m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
+    draw_rect ${kind}diff $x1 [expr {$y - 0.235}] $x2 [expr {$y + 0.235}]
+    draw_rect ${kind}diffcont [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    draw_rect li [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    draw_rect viali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    draw_rect m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
 }
 
 # poly contact up to metal1 at (x, y)
 proc res_polycont {x y} {
-    res_rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    res_rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    res_rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    draw_rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    draw_rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    draw_rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # kit generator instance with its own origin (the centre of its bounding box) at (x, y)
@@ -59,13 +35,6 @@ proc res_device {name x y generator args} {
     move to [expr {$x - ([lindex $b 2] - [lindex $b 0]) / 2.0}] \
         [expr {$y - ([lindex $b 3] - [lindex $b 1]) / 2.0}]
     select clear
-}
-
-# port label on a metal rectangle
-proc res_pin {name layer x1 y1 x2 y2 index} {
-    res_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # TRIM BIT
@@ -84,9 +53,9 @@ proc res_trimbit {} {
     box values 0 0 0 0
 
     # wells, taps and rails
-    res_rect nwell 0 0 $w 2.2
+    draw_rect nwell 0 0 $w 2.2
     res_tap nsub 0.2 [expr {$w - 0.2}] 0.455
-    res_rect m1 0 0.215 $w 0.695
+    draw_rect m1 0 0.215 $w 0.695
     res_tap psub 0 $w 5.285
     res_tap psub 0 $w 21.035
 
@@ -100,75 +69,75 @@ proc res_trimbit {} {
     res_device mss 8.8 14.25 sky130_fd_pr__nfet_01v8 w 12 l 0.5 nf 4 guard 0 topc 0
 
     # inverter gates: poly bridges with their contacts
-    res_rect poly 0.6 1.6 8.6 2.55
-    res_rect poly 9.5 1.9 10.0 2.6
+    draw_rect poly 0.6 1.6 8.6 2.55
+    draw_rect poly 9.5 1.9 10.0 2.6
     res_polycont 1.0 2.3
     res_polycont 9.75 2.3
 
     # sources to the rails
-    res_rect m1 0.34 0.455 0.57 1.51
-    res_rect m1 9.24 0.455 9.47 1.93
-    res_rect m1 0.34 2.65 0.57 5.285
-    res_rect m1 9.24 2.65 9.47 5.285
-    res_rect m1 8.63 5.285 8.86 6.34
+    draw_rect m1 0.34 0.455 0.57 1.51
+    draw_rect m1 9.24 0.455 9.47 1.93
+    draw_rect m1 0.34 2.65 0.57 5.285
+    draw_rect m1 9.24 2.65 9.47 5.285
+    draw_rect m1 8.63 5.285 8.86 6.34
 
     # t: first gates, keeper drain, pin at the bottom edge
-    res_rect m1 0.295 2.14 1.2 2.46
-    res_via1 0.455 2.3
-    res_via1 0.455 6.13
-    res_rect m2 0.295 0 0.615 6.29
+    draw_rect m1 0.295 2.14 1.2 2.46
+    draw_via1 0.455 2.3
+    draw_via1 0.455 6.13
+    draw_rect m2 0.295 0 0.615 6.29
 
     # tb: first drains, keeper gate, second gates, bypass switch gate
-    res_rect m1 8.63 1.09 8.86 4.65
-    res_rect m1 8.63 2.14 9.865 2.46
-    res_via1 9.0 2.3
-    res_rect m1 8.4 6.5 9.16 6.82
-    res_via1 9.0 6.66
+    draw_rect m1 8.63 1.09 8.86 4.65
+    draw_rect m1 8.63 2.14 9.865 2.46
+    draw_via1 9.0 2.3
+    draw_rect m1 8.4 6.5 9.16 6.82
+    draw_via1 9.0 6.66
     res_vwire m2 9.0 2.3 7.2
     res_hwire m2 7.2 5.0 9.0
     res_vwire m2 5.0 7.2 7.8
 
     # tbuf: second drains, series switch gate
-    res_rect m1 10.03 1.09 10.26 3.07
-    res_via1 10.145 2.86
+    draw_rect m1 10.03 1.09 10.26 3.07
+    draw_via1 10.145 2.86
     res_vwire m2 10.145 2.86 7.8
 
     # switch gates: join the finger contacts, via just below
     foreach {x via} {4.0 5.0 8.8 10.145} {
-        res_rect m1 [expr {$x - 1.415}] 8.015 [expr {$x + 1.415}] 8.245
-        res_rect m1 [expr {$via - 0.16}] 7.64 [expr {$via + 0.16}] 8.245
-        res_via1 $via 7.8
+        draw_rect m1 [expr {$x - 1.415}] 8.015 [expr {$x + 1.415}] 8.245
+        draw_rect m1 [expr {$via - 0.16}] 7.64 [expr {$via + 0.16}] 8.245
+        draw_via1 $via 7.8
     }
 
     # switch sources (outer and middle strips) to bot, drains to top and mid
     foreach x {4.0 8.8} {
         foreach i {-2 0 2} {
-            res_via1 [expr {$x + $i * 0.79}] 11.25
+            draw_via1 [expr {$x + $i * 0.79}] 11.25
         }
         foreach i {-1 1} {
-            res_via1 [expr {$x + $i * 0.79}] 17.25
+            draw_via1 [expr {$x + $i * 0.79}] 17.25
         }
         res_hwire m2 17.25 [expr {$x - 0.79}] [expr {$x + 0.79}]
     }
     res_hwire m2 11.25 2.42 10.38
     foreach {name x} $res_bit_pins {
-        res_rect m2 [expr {$x - 0.16}] [expr {$name eq "bot" ? 11.09 : 17.09}] [expr {$x + 0.16}] $res_bit_height
+        draw_rect m2 [expr {$x - 0.16}] [expr {$name eq "bot" ? 11.09 : 17.09}] [expr {$x + 0.16}] $res_bit_height
     }
 
     # labels
     set h $res_bit_height
-    res_pin vdd m1 0 0.215 $w 0.695 1
-    res_pin vss m1 0 5.045 $w 5.525 2
-    res_pin t m2 0.295 0 0.615 0.32 3
+    draw_pin vdd m1 0 0.215 $w 0.695 1
+    draw_pin vss m1 0 5.045 $w 5.525 2
+    draw_pin t m2 0.295 0 0.615 0.32 3
     set index 4
     foreach name {top mid bot} {
         set x [dict get $res_bit_pins $name]
-        res_pin $name m2 [expr {$x - 0.16}] [expr {$h - 0.32}] [expr {$x + 0.16}] $h $index
+        draw_pin $name m2 [expr {$x - 0.16}] [expr {$h - 0.32}] [expr {$x + 0.16}] $h $index
         incr index
     }
-    res_rect m1 0 20.795 $w 21.275
-    res_via1 1.2 5.285
-    res_via1 1.2 21.035
+    draw_rect m1 0 20.795 $w 21.275
+    draw_via1 1.2 5.285
+    draw_via1 1.2 21.035
     res_vwire m2 1.2 5.285 21.035
     box values 0 0 0 0
 }
@@ -199,7 +168,7 @@ proc res_heady {array side} {
 # join the heads of bars i and j on one side in metal1
 proc res_strap {array i j side} {
     set y [res_heady $array $side]
-    res_rect m1 [expr {[res_barx $array $i] - 0.655}] [expr {$y - 1.0525}] \
+    draw_rect m1 [expr {[res_barx $array $i] - 0.655}] [expr {$y - 1.0525}] \
         [expr {[res_barx $array $j] + 0.655}] [expr {$y + 1.0525}]
 }
 
@@ -217,16 +186,16 @@ proc res_array {name x y n} {
     set ring [res_ringx $n]
     foreach side {-1 1} {
         set yo [expr {$y + $side * $res_ring}]
-        res_rect viali [expr {$x - $ring - 0.085}] [expr {$yo - 0.085}] [expr {$x + $ring + 0.085}] [expr {$yo + 0.085}]
-        res_rect m1 [expr {$x - $ring - 0.145}] [expr {$yo - 0.145}] [expr {$x + $ring + 0.145}] [expr {$yo + 0.145}]
+        draw_rect viali [expr {$x - $ring - 0.085}] [expr {$yo - 0.085}] [expr {$x + $ring + 0.085}] [expr {$yo + 0.085}]
+        draw_rect m1 [expr {$x - $ring - 0.145}] [expr {$yo - 0.145}] [expr {$x + $ring + 0.145}] [expr {$yo + 0.145}]
         set xo [expr {$x + $side * $ring}]
-        res_rect viali [expr {$xo - 0.085}] [expr {$y - $res_ring + 0.08}] [expr {$xo + 0.085}] [expr {$y + $res_ring - 0.08}]
-        res_rect m1 [expr {$xo - 0.145}] [expr {$y - $res_ring - 0.145}] [expr {$xo + 0.145}] [expr {$y + $res_ring + 0.145}]
+        draw_rect viali [expr {$xo - 0.085}] [expr {$y - $res_ring + 0.08}] [expr {$xo + 0.085}] [expr {$y + $res_ring - 0.08}]
+        draw_rect m1 [expr {$xo - 0.145}] [expr {$y - $res_ring - 0.145}] [expr {$xo + 0.145}] [expr {$y + $res_ring + 0.145}]
     }
     foreach side {t b} {
         set yh [res_heady $array $side]
-        res_rect m1 [expr {$x - $ring}] [expr {$yh - 1.0525}] [expr {[res_barx $array 1] + 0.655}] [expr {$yh + 1.0525}]
-        res_rect m1 [expr {[res_barx $array [expr {$n - 2}]] - 0.655}] [expr {$yh - 1.0525}] [expr {$x + $ring}] [expr {$yh + 1.0525}]
+        draw_rect m1 [expr {$x - $ring}] [expr {$yh - 1.0525}] [expr {[res_barx $array 1] + 0.655}] [expr {$yh + 1.0525}]
+        draw_rect m1 [expr {[res_barx $array [expr {$n - 2}]] - 0.655}] [expr {$yh - 1.0525}] [expr {$x + $ring}] [expr {$yh + 1.0525}]
     }
     return $array
 }
@@ -245,7 +214,7 @@ proc res_string {array i j side} {
 proc res_headpin {array i side} {
     set x [expr {[res_barx $array $i] + ($side eq "t" ? 0.4 : -0.4)}]
     set y [res_heady $array $side]
-    res_via1 $x $y
+    draw_via1 $x $y
     return [list $x $y]
 }
 
@@ -296,7 +265,7 @@ proc res_r4 {x y x0 n4pin} {
             set pin($k,$name) [list [expr {$x0 + $k * $res_bit_width + $dx}] $h]
         }
     }
-    res_via1 [lindex $pin(0,bot) 0] 21.035
+    draw_via1 [lindex $pin(0,bot) 0] 21.035
 
     set n 49
     set array [res_array r4 $x $y $n]
@@ -337,17 +306,17 @@ proc res_r4 {x y x0 n4pin} {
     foreach side {-1 1} {
         set xo [expr {$x + $side * $ring}]
         set xedge [expr {$side < 0 ? $x0 : $x0 + 8 * $res_bit_width}]
-        res_rect m1 [expr {$xo - 0.145}] 20.795 [expr {$xo + 0.145}] [expr {$y - $res_ring}]
-        res_rect m1 [expr {min($xo, $xedge) - 0.145}] 20.795 [expr {max($xo, $xedge) + 0.145}] 21.275
+        draw_rect m1 [expr {$xo - 0.145}] 20.795 [expr {$xo + 0.145}] [expr {$y - $res_ring}]
+        draw_rect m1 [expr {min($xo, $xedge) - 0.145}] 20.795 [expr {max($xo, $xedge) + 0.145}] 21.275
     }
 
     # rails and trim pins
     set x1 [expr {$x0 + 8 * $res_bit_width}]
-    res_pin vdd m1 $x0 0.215 $x1 0.695 1
-    res_pin vss m1 $x0 5.045 $x1 5.525 2
+    draw_pin vdd m1 $x0 0.215 $x1 0.695 1
+    draw_pin vss m1 $x0 5.045 $x1 5.525 2
     for {set k 0} {$k < 8} {incr k} {
         set xp [expr {$x0 + $k * $res_bit_width + 0.295}]
-        res_pin t$k m2 $xp 0 [expr {$xp + 0.32}] 0.32 [expr {7 + $k}]
+        draw_pin t$k m2 $xp 0 [expr {$xp + 0.32}] 0.32 [expr {7 + $k}]
     }
     return $tracks
 }
@@ -403,13 +372,13 @@ proc res_r123 {x y row_pitch ytop ybase3} {
     set index 3
     foreach {pin x0 y0} [list va {*}$start(r1) e1 {*}$end(r1) vref {*}$start(r2) vc {*}$start(r3)] {
         res_vwire m2 $x0 $y0 [expr {$ytop - 0.16}]
-        res_pin $pin m2 [expr {$x0 - 0.16}] [expr {$ytop - 0.32}] [expr {$x0 + 0.16}] $ytop $index
+        draw_pin $pin m2 [expr {$x0 - 0.16}] [expr {$ytop - 0.32}] [expr {$x0 + 0.16}] $ytop $index
         incr index
     }
 
     # R2 to the guard ring
     lassign $end(r2) x0 y0
-    res_rect m1 [expr {$x0 - 0.56}] $y0 [expr {$x0 + 0.16}] [expr {$y + $res_ring + 0.145}]
+    draw_rect m1 [expr {$x0 - 0.56}] $y0 [expr {$x0 + 0.16}] [expr {$y + $res_ring + 0.145}]
 
     # channels, each from the ring below it upwards; ring sides joined down the rows
     set tracks {}
@@ -421,7 +390,7 @@ proc res_r123 {x y row_pitch ytop ybase3} {
     set ybottom [expr {$y - 2 * $row_pitch - $res_ring - 0.145}]
     foreach side {-1 1} {
         set xo [expr {$x + $side * $ring}]
-        res_rect m1 [expr {$xo - 0.145}] $ybottom [expr {$xo + 0.145}] [expr {$y + $res_ring + 0.145}]
+        draw_rect m1 [expr {$xo - 0.145}] $ybottom [expr {$xo + 0.145}] [expr {$y + $res_ring + 0.145}]
     }
     return [list $end(r3) $tracks]
 }
@@ -452,7 +421,7 @@ lappend res_used [res_r4 $res_x4 $res_y4 $res_x0 $res_n4]
 # row c's ring to R4's ring
 foreach res_side {-1 1} {
     set res_xring [expr {$res_x4 + $res_side * [res_ringx 49]}]
-    res_rect m1 [expr {$res_xring - 0.145}] $res_y3 [expr {$res_xring + 0.145}] \
+    draw_rect m1 [expr {$res_xring - 0.145}] $res_y3 [expr {$res_xring + 0.145}] \
         [expr {$res_ya - 2 * $res_pitch_rows - $res_ring}]
 }
 box values 0 0 0 0

@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# Runs each block's shortest benches at the crossings of benches/records.toml and prints one
-# markdown table row per bench and corner: the figures and signoff's verdict on each row.
-# Run from the project's root: tclsh scripts/crossings.tcl [corner ...]
+# usage, from the project's root: tclsh scripts/crossings.tcl [corner ...]
 
 set config benches/records.toml
 set benches {vref stab psrr startup ron headroom}
@@ -21,16 +19,22 @@ foreach corner $corners {
         set rows {}
         foreach line [split $out \n] {
             if {[regexp "^$bench $corner\[^:\]*: (.*)\$" $line - text]} {
+                # a failed run prints its error where the figures stand
+                if {![regexp {^[A-Za-z0-9_]+=} $text]} {
+                    incr failed
+                }
                 lappend figures $text
-            } elseif {[regexp {^row (\S+), (met|missed)[^:]*: (\S+)} $line - row verdict value]} {
-                lappend rows "$row $verdict ($value)"
-                if {$verdict eq "missed"} {
+            } elseif {[regexp {^row (\S+), ([a-z ]+?)( on the schematic)?[:;(]} $line - row verdict]} {
+                regexp {: ([-0-9.eE+]+)} $line - value
+                lappend rows "$row $verdict[expr {[info exists value] ? " ($value)" : ""}]"
+                unset -nocomplain value
+                if {$verdict ne "met"} {
                     incr failed
                 }
             }
         }
-        if {![llength $figures]} {
-            set figures [list "no figures: [string range [string map {\n " "} $out] 0 300]"]
+        if {![llength $figures] || ![llength $rows]} {
+            lappend figures "no figures or rows: [string range [string map {\n " "} $out] 0 300]"
             incr failed
         }
         puts "| $corner | $bench | [join $figures {; }] | [join $rows {; }] |"

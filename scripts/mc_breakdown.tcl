@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
-# Untrimmed Vref spread by device group: the mc bench over 30 mismatch samples at tt, once with
-# every device drawing its mismatch and once for each group alone.  The kit's mismatch switch is
-# global, so the quiet devices get mult = 1e12 in a copy of the netlists: in the kit's subcircuits
-# mult only divides the mismatch terms, so it silences them and changes nothing else.
-# Run from the project's root: tclsh scripts/mc_breakdown.tcl [build folder]
+# usage, from the project's root: tclsh scripts/mc_breakdown.tcl [build folder [groups]]
 
 set groups {
     ctat_copies {bgr_ctat {xmm xmmc xmd xmdc xmr xmrc xrsm xrsd xrsr}}
@@ -29,7 +25,9 @@ if {$argc > 1} {
 
 source [file join [file dirname [info script]] project_copy.tcl]
 
-# the line with " mult=1e12" added when it is a kit device outside the chosen members
+# The kit's mismatch switch is global, so a group is measured alone by giving every other device
+# mult = 1e12 in a copy of the netlists: in the kit's subcircuits mult only divides the mismatch
+# terms, so it silences them and changes nothing else.
 proc silence {members cell line} {
     if {![regexp {^(x\S+)\s.*\ssky130_fd_pr__} $line - inst]} {
         return $line

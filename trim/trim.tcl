@@ -1,34 +1,4 @@
-# trim.tcl -- production TC trim of the lirbandgap reference.
-#
-# The 8-bit TC trim code adds code * R_LSB to the CTAT resistor R3 + R4.  With
-#   c0 = (R3 + R4_0) / R_LSB          (about 918 in this design: spice/bgr_res.spice)
-#   g  = 1 / (c0 + code)
-# the end-point slope
-#   S = V(125 degC) - V(-40 degC)
-# is linear in g:  S = A + B*g.  The normalised TC, S / (V(27) * 165),
-# is not, because V(27) moves with the code too (design review F1: a fit
-# of TC linear in g picks about 118 where the zero of S is at 127).  So
-# the zero is found on S, never on TC.
-#
-# Two points, g0 = 1/c0 at code 0 and g255 = 1/(c0 + 255) at code 255,
-# fix the line.  With t = S0 / (S0 - S255) the zero sits at
-#   g* = g0 + t*(g255 - g0)
-# and, solving 1/g* - c0 for the code without the cancellation of
-# 1/g* - c0 at large c0,
-#   code* = 255 * t * c0 / (c0 + 255 * (1 - t))
-# which tends to 255 * t (plain interpolation in code) as c0 -> infinity.
-# code* is rounded to the nearest integer and clamped to 0..255.
-#
-# Script use:
-#   tclsh trim/trim.tcl -c0 C0 FILE
-# prints "code = N" on stdout and a one-line summary on stderr, exit 0;
-# any failure prints "trim: <message>" on stderr and exits 1; bad usage
-# exits 2.  Sourced, the file only defines the procs.
-#
-# Readings file: one reading a line, "code temp vref" (integer code
-# 0..255, temperature in degC, Vref in V), whitespace separated; blank
-# lines and '#' comments allowed.
-
+#!/usr/bin/env tclsh
 package require Tcl 8.6
 
 namespace eval trim {
@@ -70,6 +40,11 @@ proc trim::CheckC0 {c0} {
 # pick readings c0 -> dict {code N s0 S0 s255 S255 tc0_ppm X tc255_ppm Y}
 #   readings: dict code -> dict temp -> volts; codes 0 and 255 at
 #   temps -40, 27, 125 are used, anything else is ignored.
+# The end-point slope S = V(125) - V(-40) is linear in g = 1/(c0 + code),
+# while the normalised TC is not, because V(27) moves with the code; so the
+# zero is found on S.  With t = S0/(S0 - S255) the zero sits at
+# code = 255*t*c0/(c0 + 255*(1 - t)), written so that 1/g - c0 does not
+# cancel at large c0; it is rounded and clamped to 0..255.
 proc trim::pick {readings c0} {
     variable CODE_MAX
     variable SPAN
@@ -204,7 +179,7 @@ proc trim::read_file {path} {
 proc trim::Usage {} {
     puts stderr "usage: tclsh trim.tcl -c0 C0 FILE"
     puts stderr "  C0    (R3 + R4_0) / R_LSB, a positive number"
-    puts stderr "  FILE  readings, one \"code temp vref\" a line"
+    puts stderr "  FILE  readings, one \"code temp vref\" a line (degC, V); blank lines and # comments allowed"
     exit 2
 }
 

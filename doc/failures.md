@@ -32,7 +32,7 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
    (spice/bgr_ctat.spice). Now 42 µs at −40 °C, 23 µs at 125 °C.
 8. **The start-up bench's final value was 0 V.** The first startup deck took its "final value" from an
    operating point with the supply's PWL at t = 0 (0 V), so every Vref trace was "within 1 %" of a
-   wrong value only by luck of the margin. This is issue 4's case 1. Fix: the supply source carries its
+   wrong value only by luck of the margin. Fix: the supply source carries its
    DC value for the operating point, and the project's rows startup_dc_level and startup_end_level
    hold that point to 0.95–1.05 V and the run's end to within 1 % of it.
 9. **Code 128 off-centre.** The first closed circuit gave +216 ppm/°C at code 128 (codes 0 and 255 did
@@ -46,12 +46,16 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     switches folded in four 12 µm fingers with shared diffusions (spice/bgr_trimbit.spice): the
     smallest step at ss_cold is now 1.02 ppm/°C and leak_err_mv −0.27 mV at tt, 125 °C, still over
     F6's 0.2 mV budget (listed in signoff/pending). The drawn switches' extracted junctions decide it.
-11. **Untrimmed spread 1.05 % (open).** mc in run1 (tt, 30 samples): σ/mean = 1.05 % against
-    0.5 %. Cause, by hand from the kit's mismatch cards: pfet_01v8_lvt has A_VT = 10.9 mV·µm (nfet_01v8:
-    3.4), so the 16/8 and 22/8 LVT output copies in moderate inversion (g_m/I ≈ 15 /V) mismatch by
-    about 1.2–1.4 % in current each, several mV of Vref; pair 1 (1040 µm²) adds about 2.6 mV.
-    Not fixed yet: the copies need far more area at a lower g_m/I within the cascode headroom;
-    listed in signoff/pending for the corners-and-mismatch work.
+11. **Untrimmed spread 1.05 %.** mc in run1 (tt, 30 samples): σ/mean = 1.05 % against 0.5 %.
+    Cause: pfet_01v8_lvt has A_VT = 10.9 mV·µm (nfet_01v8: 3.4), so the 16/8 and 22/8 LVT output
+    copies in moderate inversion (g_m/I ≈ 15 /V) mismatch by about 1.2–1.4 % in current each; the
+    breakdown (`make mc-breakdown`, doc/records.md) gave CTAT copies 0.81 %, PTAT copies 0.61 %,
+    pair 1 0.30 %. Standard-Vt copies were ruled out by a survey (an 8/20 pfet_01v8 needs
+    V_SG = 1.31 V at 1 µA, tt, so the master's gate would sit near 0.2 V at ss, −40 °C). Fix: the
+    copies are 32/16 LVT over source resistors (0.12 V PTAT, 0.08 V CTAT), Q3's copy shares the
+    I_C copy's source node so K_3 stays a width ratio, pair 1 and pair 2 have four times the area,
+    and every resistor of the core is one 1.41/33.53 unit (entry 13). σ/mean is now 0.27 % on the
+    extracted core (CI run).
 12. **Six-digit readings in the decks.** The codes measurement, run on a known TC curve with equal
     steps of 1.6 ppm/°C (tests/benches/tc.test), reported steps from 1.55 to 1.62. Cause: ngspice's
     `$&` turns a vector into six significant digits, so V(125) and V(−40) carried in variables from
@@ -59,3 +63,31 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     260 µV a step; psrr's two operating points likewise (tt, code 0 read 56.5 dB, truly 59.2 dB).
     Fix: codes and bracket take V(125) − V(−40) within one DC temperature sweep, and psrr takes both
     supply points within one DC sweep of the supply; only the differences, in µV, go into variables.
+13. **Narrow resistor units.** After the copies were fixed, R1 (10 units of 0.69/15.87) and R2 gave
+    0.10 % and 0.09 % of Vref σ each (breakdown by resistor, tt). Cause: each narrow unit mismatches by
+    about 0.7 % with its head. Fix: the unit became 1.41/33.53 (the same 8.000 kΩ): the resistors fell
+    from 0.16 % to 0.07 %.
+14. **Pair 1 starved at ff_hot.** With pair 1 at 208/20 a side the PTAT loop's DC gain fell to
+    26.9 dB at ff_hot and the bow reached 1.06 mV (stab, curvature, ff_hot). Cause: the wider pair's
+    V_SG at 125 °C, ff is only 0.17 V, and the standard NMOS load (level 0.44 V) left the inputs
+    0.22 V of V_SD. A 100 mV load degeneration tried on the way made it worse (5 dB of loop gain,
+    bow 15 mV). Fix: an LVT NMOS load (0.1 V lower), with the second stage and its start-up replica
+    LVT too: 37.8 dB at ff_hot, bow ≤ 0.64 mV.
+15. **PSRR 47.6 dB at ss_cold, code 0.** The first whole run after the copy redesign (run1 of this
+    work). A separating run (supply step of each branch current) showed the amplifier's tail moving
+    14.6 %/V and the bias current itself 11.5 %/V; with an ideal bias current PSRR rose to 60 dB.
+    Cause: in weak inversion the kit's devices show g_ds/I of 8 to 14 %/V even at L = 8, so a plain
+    β multiplier follows vdd. Longer devices (L 2 → 8) changed nothing; tails at L = 8 were worse
+    (10 %/V, too little V_SD at 279 mV). Fix: the β multiplier's four mirrors are cascoded (vbc for
+    the PMOS, a new vcn for the NMOS), R_C raised so the copies keep their V_SD at −40 °C, and the
+    CTAT degeneration lowered to 0.08 V: 59.8 dB at ss_cold, code 0 (CI run).
+16. **The cascoded bias did not start.** The vref bench's floating-pin macro, powered up from 0 V,
+    read 9e-5 V at tt. Cause: at zero current the cascode gate vbc floats to vdd − |V_th|, so the
+    PMOS cascodes pass almost nothing when the start-up pulls vbp down, and the detector releases.
+    Fix: the start-up also pulls vbc to vss while it is on (spice/bgr_bias.spice, mstc).
+17. **PTAT loop margin 40° at ff_hot.** stab after the bias change: UGF 58 kHz against pair 1's
+    larger input poles. Fix: C_C 12 pF with a 200 kΩ zero resistor: 55° at ff_hot, 71° at tt.
+18. **One instance name used twice.** bgr_ptat had `xmpc` for both the P copy's cascode and the
+    start-up's tie of ao. The first start-up-need run, which grounds the gates of named devices, so
+    grounded the P cascode as well, and its "no core start-up" row was void. Fix: the tie is `xmtie`;
+    the run was repeated.

@@ -1,0 +1,105 @@
+# Records kept outside CI
+
+These runs are too long or too special for CI and are kept as make targets. Each section names its
+command, the netlist it ran on and when. "Before" is the first cut (commit 93a9bde), run with the
+same script in a worktree of that commit; "after" is this design. The crossings are in
+[crossings.md](crossings.md).
+
+## Untrimmed Vref spread by device group
+
+`make mc-breakdown` (scripts/mc_breakdown.tcl) runs the mc bench over 30 mismatch samples at tt,
+27 °C, code 128, on the schematic, once with every device's mismatch and once for each group
+alone. The other devices get `mult = 1e12` in a copy of the netlists, which in the kit's
+subcircuits divides only their mismatch terms. Figures are σ/mean of Vref.
+
+| group | devices | before | after |
+|---|---|---|---|
+| all devices | | 1.046 % | 0.319 % |
+| CTAT copies | master, I_C and K_C copies, cascodes, source resistors | 0.814 % | 0.179 % |
+| PTAT copies | master, A, B, P copies, cascodes, source resistors | 0.609 % | 0.121 % |
+| pair 1 | xm1, xm2 | 0.297 % | 0.119 % |
+| amplifier load | NMOS mirror and R_L | 0.147 % | 0.124 % |
+| resistors | R1 to R4 with the trim switches | 0.114 % | 0.066 % |
+| CTAT OTA | input pair, load, degeneration, second stage | 0.098 % | 0.071 % |
+| pair 2 | xm3, xm4 | 0.132 % | 0.057 % |
+| Q3's copy | xm3, its cascode | 0.088 % | 0.044 % |
+| pnp array | 26 units | 0.046 % | 0.041 % |
+| amplifier tails | xmt1, xmt2 | 0.005 % | 0.012 % |
+| bias | bgr_bias | 0.013 % | 0.006 % |
+| PTAT second stage | CS, its resistor, the zero resistor | 0.001 % | 0.001 % |
+| root-sum-square of the groups | | 1.092 % | 0.304 % |
+
+Run on 2026-12-25 (both columns). The locked row is judged in CI on the extracted core, with its own
+30 samples: 0.27 % there.
+
+## Output noise by device
+
+`make noise-breakdown` (scripts/noise_breakdown.tcl) runs `.noise` from 0.1 to 10 Hz at tt, code
+128, 10 pF on Vref, on the schematic, with ngspice's per-device summary, and sums each device's
+integrated noise. Run on 2026-12-25.
+
+| block | before (µV rms, share of power) | after |
+|---|---|---|
+| whole output | 74.1 | 71.1 |
+| pnp array (xcore.xpnp) | 70.9, 91.7 % | 70.6, 98.5 % |
+| amplifier (xcore.xamp) | 15.5, 4.4 % | 6.7, 0.9 % |
+| CTAT generator | 11.6, 2.5 % | 5.2, 0.5 % |
+| PTAT copies and second stage | 8.9, 1.4 % | 1.7, 0.1 % |
+| bias | 1.1, 0.0 % | 0.4, 0.0 % |
+| resistors (xcore.xres) | 0.8, 0.0 % | 0.8, 0.0 % |
+
+The largest single sources, after: the flicker noise of Q2 (51.8 µV, 53 % of the power) and of Q3
+(42.3 µV, 35 %), then each Q1 unit (4.6 µV). The copies were never the main source: the pnp
+model's flicker noise was already 92 % of the first cut's. Reaching the stretch row's 30 µV needs
+larger Q2 and Q3 (a change of the array and of the ratio N), which is not done. The poly resistors
+do make thermal noise in these runs (a lone res_high_po gave the expected 4kTR).
+
+## Which start-up the circuit needs
+
+`make startup-need` (scripts/startup_need.tcl) runs the startup bench (10 µs ramp, −40 and 125 °C)
+on the schematic at the three corners and the crossings, as built and with one start-up removed
+(its devices' gates tied to vss in a copy of the netlists). 290 µs means that Vref or the bias
+never settled. Run on 2026-12-25.
+
+| case | corner | t_settle_us (−40, 125 °C) | t_bias_us (−40, 125 °C) | end_err_pct (−40, 125 °C) |
+|---|---|---|---|---|
+| as built | tt | 54.8, 54.0 | 4.5, 3.9 | 0.0003, 0.0001 |
+| as built | ss_cold | 65.2, 64.1 | 6.3, 5.4 | 0.0004, 0.0003 |
+| as built | ff_hot | 44.2, 44.8 | 2.5, 2.3 | 0.00003, 0.00004 |
+| as built | ff_lowv_hot | 43.2, 45.4 | 4.6, 3.6 | 0.00005, 0.00003 |
+| as built | ss_lowr | 40.6, 42.3 | 5.0, 4.2 | 0.0004, 0.0003 |
+| as built | ff_highr | 69.1, 66.4 | 6.0, 4.8 | 0.00006, 0.00002 |
+| bias start-up removed | every corner and crossing | 290, 290 | 290, 290 | 97 to 100 |
+| core start-up removed | tt | 290, 132.3 | 4.6, 4.0 | 100, 0.00004 |
+| core start-up removed | ss_cold | 290, 284.2 | 6.3, 5.3 | 100, 0.11 |
+| core start-up removed | ff_hot | 290, 68.9 | 2.4, 2.4 | 99.96, 0.00002 |
+| core start-up removed | ff_lowv_hot | 290, 68.2 | 4.7, 3.7 | 99.97, 0.00003 |
+| core start-up removed | ss_lowr | 290, 154.9 | 5.1, 4.1 | 100, 0.0002 |
+| core start-up removed | ff_highr | 290, 99.7 | 6.0, 4.9 | 100, 0.00001 |
+
+The crossings' bench runs at both temperature ends whatever the corner's own temperature, so the
+cold and hot variants of ss_lowr and ff_highr give one row each. Both start-ups are needed for
+operation, not for speed: without the bias's the β multiplier stays at zero everywhere, and without
+the core's the core stays off at −40 °C at every corner (at 125 °C it starts late or not at all).
+The planted fault `core_startup_wrong_node` (signoff/bandgap.toml) puts the core start-up's
+detector on gp, which sits near vdd while the core is off: the startup row fails at every corner.
+
+## Start-up with directed offsets
+
+`make startup-skew` runs the bench `startup_skew` at −40 °C on the schematic, with pair 1's and
+pair 2's output-side inputs narrowed to model 3σ offsets towards off (1.6 mV on pair 1, 3 mV on
+pair 2). CI judges start-up over 30 mismatch samples of the extracted core instead, since the
+extracted netlist has no sizing parameters. Run on 2026-12-25.
+
+| corner | t_settle_us | end_err_pct | Vref (V) |
+|---|---|---|---|
+| tt | 56.7 | 0.00004 | 0.9762 |
+| ss_cold | 68.0 | 0.00003 | 0.9787 |
+| ff_hot | 45.5 | 0.00004 | 0.9739 |
+
+## The T·lnT term
+
+`make vref` runs `curvature_off` on the schematic at tt: with pair 2's tail scaled down to the
+narrowest device the kit models (k from 3/13 to 0.016), the bow at code 128 is 5.05 mV and the
+untrimmed box TC 190 ppm/°C, against 0.55 mV and 3.3 ppm/°C as built (curvature bench on the
+schematic at tt; 0.54 mV on the extracted core in CI). Run on 2026-12-25.
