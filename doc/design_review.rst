@@ -5,9 +5,9 @@ This is the project's one table of review findings: F1 to F12 from the review of
 shared design-review document, "design review of the plan"), the two start-up cases of the second
 review of the plan, and FC1 to FC6 from the review of the first cut (the same document, "review of
 the first cut").  Each row names the failing case, the fix, the test or run that shows it, and its
-state.  "The CI run" is ``signoff run`` on ``signoff/bandgap.toml`` and ``signoff/bgr_core.toml`` in
-a clean clone (README, "Results"): the core (amplifier, pnp array, R1 to R4 with the trim switches)
-is the extracted layout, with capacitance only, and the bias, PTAT and CTAT blocks are schematics.
+state.  "The CI run" is ``bash .ci/run`` in a clean clone of commit a0435ad, which runs ``signoff
+run`` on ``signoff/bandgap.toml`` and ``signoff/bgr_core.toml`` (README, "Results"): the core
+(amplifier, pnp array, R1 to R4 with the trim switches) is the extracted layout, with capacitance only, and the bias, PTAT and CTAT blocks are schematics.
 "Tests" is ``make test``.  The records outside CI are in ``doc/records.md`` and
 ``doc/crossings.md``.
 
@@ -38,7 +38,7 @@ Review of the plan
      - standard-Vt inputs too high at ss, −40 °C
      - LVT inputs, wells at their tails
      - ``headroom.tail_vsd_mv`` (both tails)
-     - closed: 288 mV at ss_cold (row 150)
+     - closed: 285 mV at ss_cold (row 150)
    * - F4
      - the CTAT capacitor across a non-inverting path
      - C_CT from the OTA output to vss
@@ -61,7 +61,7 @@ Review of the plan
      - Ron budget at the wrong corner
      - budget at ss, 125 °C, 1.71 V, low R
      - ``ron.ron_ratio_max`` at −40 and 125 °C, every corner and the ss_lowr crossings
-     - closed: worst 0.059 at the corners, 0.077 at ss_lowr, 125 °C (row 0.1)
+     - closed: worst 0.060 at the corners, 0.077 at ss_lowr, 125 °C (row 0.1)
    * - F8
      - a floating or mid-level trim pin
      - two inverters a bit, long-L first gate, a keeper to 0
@@ -110,8 +110,8 @@ Second review of the plan: start-up
    * - start-up judged without offsets
      - with balanced pairs the core starts alone, so a start-up that releases early goes unseen
      - the core's start-up stays on until vb conducts; start-up is judged over mismatch
-     - own rows ``startup_mismatch`` and ``startup_mismatch_end_level`` (30 samples at −40 °C, every
-       corner, in CI); the directed 3σ offsets towards off (bench ``startup_skew``) need the
+     - own rows ``startup_mismatch`` and ``startup_mismatch_end_level`` (30 samples at tt, −40 °C,
+       in CI; at every crossing too, doc/crossings.md); the directed 3σ offsets towards off (bench ``startup_skew``) need the
        schematic's sizing parameters and run outside CI (doc/records.md)
      - closed
 

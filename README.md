@@ -37,7 +37,8 @@ The drawn core is 175 × 296 µm (51,792 µm², over the plan's 40,000 µm² bud
 
 ## Results
 
-Figures from the CI run of this landing: `signoff run` in a clean clone, at the corners tt (1.8 V,
+Figures from the CI run of this landing (`bash .ci/run` in a clean clone of commit a0435ad, 15 minutes
+on 8 cores; the commits after it change only documents): `signoff run` at the corners tt (1.8 V,
 27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C), with
 30 mismatch samples where a row asks. The core is the **extracted layout** (capacitance only); the
 bias, PTAT and CTAT blocks are **schematic**. "Worst" is over the corners, temperatures, codes and
@@ -58,17 +59,17 @@ row and its layout fault) gives **SIGNOFF PASS**.
 | startup: Vref within 1 % after the ramp, −40 and 125 °C | ≤ 100 µs | 61.9 (ss_cold, −40 °C) | met |
 | startup_bias | ≤ 100 µs | 6.3 (ss_cold, −40 °C) | met |
 | supply_current (tt) | ≤ 20 µA | 9.60 | met |
-| switch_ron, −40 and 125 °C | ≤ 0.1 | 0.059 (tt, 125 °C) | met |
-| amp_tail_headroom | ≥ 150 mV | 288 (ss_cold) | met |
-| vref_typical: 27 °C, code 128 (tt) | 0.985–1.015 V | 1.00006 | met |
+| switch_ron, −40 and 125 °C | ≤ 0.1 | 0.060 (ff_hot, 125 °C) | met |
+| amp_tail_headroom | ≥ 150 mV | 285 (ss_cold) | met |
+| vref_typical: 27 °C, code 128 (tt) | 0.985–1.015 V | 1.0001 | met |
 | vref_corners: −40, 27, 125 °C, code 128 | 0.95–1.05 V | 0.9970–1.0028 | met |
 | model_agreement | ≤ 0.5 mV | — | not built (pending) |
 | tc_trimmed_stretch (stretch) | ≤ 10 ppm/°C | 4.63 | met |
 | noise_stretch, 0.1–10 Hz (stretch, tt) | ≤ 30 µV | 70.2 | missed (stretch, gates nothing): the kit's pnp flicker noise |
 | *own:* psrr_margin | ≥ 56 dB | 59.8 (ss_cold, code 0) | met |
 | *own:* copy_headroom, code 0 | ≥ 0 mV | 35 (ss_cold) | met |
-| *own:* startup_mismatch, 30 samples, −40 °C | ≤ 100 µs | met at every corner | met |
-| *own:* startup_end_level, startup_dc_level | ≤ 1 %; 0.95–1.05 V | 3e-4 %; 0.997–1.003 V | met |
+| *own:* startup_mismatch, 30 samples at tt, −40 °C | ≤ 100 µs | 52.7 (sample 12) | met |
+| *own:* startup_end_level (and over the samples), startup_dc_level | ≤ 1 %; 0.95–1.05 V | 5e-4 %; 0.997–1.003 V | met |
 | *own:* curvature_bow at code 128 | ≤ 1.0 mV | 0.64 (ff_hot) | met |
 | *bgr_core:* array_dveb, ΔV_EB over V_T ln 24 | 0.98–1.02 | 1.013 (ss_cold) | met |
 
