@@ -8,7 +8,7 @@ rao ao 0 1meg
 * 1 uA into each emitter through the core's ports: vb drives Q2 directly, va drives Q1 through R1
 ib vdd vb dc 1u
 ia vdd va dc 1u
-* Q3's emitter and the CTAT node are left to the array and the resistors
+* Q3 and the CTAT resistors get currents near their running ones
 ie3 vdd e3 dc 40n
 ic vdd vc dc 0.5u
 .control

@@ -16,9 +16,11 @@ set cases {
 }
 
 proc disable {devices cell line} {
+    global disabled
     foreach {dcell names} $devices {
         foreach name $names {
             if {$dcell eq $cell && [regexp "^$name (\\S+) (\\S+) (.*)\$" $line - drain gate rest]} {
+                lappend disabled $dcell.$name
                 return "$name $drain vss $rest"
             }
         }
@@ -30,7 +32,18 @@ puts "| case | corner | t_settle_us (-40, 125 C) | t_bias_us (-40, 125 C) | end_
 puts "|---|---|---|---|---|"
 foreach {case devices} $cases {
     set dir [file join $out $case]
+    # every named device must be found exactly once, or the case would run as built
+    set disabled {}
     project_copy $dir [list disable $devices]
+    set wanted {}
+    foreach {dcell names} $devices {
+        foreach name $names {
+            lappend wanted $dcell.$name
+        }
+    }
+    if {[lsort $disabled] ne [lsort $wanted]} {
+        error "$case: disabled [lsort $disabled], wanted [lsort $wanted]"
+    }
     set cwd [pwd]
     cd $dir
     foreach corner $corners {
