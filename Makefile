@@ -33,7 +33,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 # the drawn core's GDS, from the Magic scripts under layout/
 layout: build/layout/bgr_core.gds
-build/layout/bgr_core.gds: layout/bgr_core.tcl layout/bgr_amp.tcl layout/bgr_pnp.tcl layout/bgr_res.tcl
+build/layout/bgr_core.gds: $(wildcard layout/*.tcl)
 	mkdir -p build/layout
 	$(MAGIC) layout/bgr_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@

@@ -3,7 +3,7 @@
 
 set groups {
     ctat_copies {bgr_ctat {xmm xmmc xmd xmdc xmr xmrc xrsm xrsd xrsr}}
-    q3_copy {bgr_ctat {xm3 xm3c xrs3}}
+    q3_copy {bgr_ctat {xm3 xm3c}}
     ptat_copies {bgr_ptat {xmm xmmc xma xmac xmb xmbc xmp xmpc xrsm xrsa xrsb xrsp}}
     ptat_stage2 {bgr_ptat {xmcs xrs xrz}}
     pair1 {bgr_amp {xm1 xm2}}

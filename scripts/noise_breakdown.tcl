@@ -2,9 +2,11 @@
 # Run from the project's root: tclsh scripts/noise_breakdown.tcl [corner]
 
 set corner [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
+set path build/signoff/records.sim.noise_parts/spec/noise_parts/$corner/noise_parts.txt
+# an earlier run's summary must not stand in for a failed one
+file delete $path
 # the schematic keeps the device names; the extracted core renumbers them
 catch {exec signoff sim benches/records.toml noise_parts --corner $corner --schematic 2>@1} out
-set path build/signoff/records.sim.noise_parts/spec/noise_parts/$corner/noise_parts.txt
 if {![file exists $path]} {
     puts stderr "noise breakdown: no $path\n$out"
     exit 1
