@@ -5,7 +5,7 @@ This is the project's one table of review findings: F1 to F12 from the review of
 shared design-review document, "design review of the plan"), the two start-up cases of the second
 review of the plan, and FC1 to FC6 from the review of the first cut (the same document, "review of
 the first cut").  Each row names the failing case, the fix, the test or run that shows it, and its
-state.  "The CI run" is ``bash .ci/run`` in a clean clone of commit 53560e0, which runs ``signoff
+state.  "The CI run" is ``bash .ci/run`` in a clean clone of commit 45f563a, which runs ``signoff
 run`` on ``signoff/bandgap.toml`` and ``signoff/bgr_core.toml`` (README, "Results"): the core
 (amplifier, pnp array, R1 to R4 with the trim switches) is the extracted layout, with capacitance only, and the bias, PTAT and CTAT blocks are schematics.
 "Tests" is ``make test``.  The records outside CI are in ``doc/records.md`` and

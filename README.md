@@ -37,7 +37,7 @@ The drawn core is 175 × 296 µm (51,792 µm², over the plan's 40,000 µm² bud
 
 ## Results
 
-Figures from the CI run of this landing (`bash .ci/run` in a clean clone of commit 53560e0, 15 minutes
+Figures from the CI run of this landing (`bash .ci/run` in a clean clone of commit 45f563a, 15 minutes
 on 8 cores; the commits after it change only documents): `signoff run` at the corners tt (1.8 V,
 27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C), with
 30 mismatch samples where a row asks. The core is the **extracted layout** (capacitance only); the
