@@ -29,27 +29,36 @@ proc simulate {name control} {
     puts $f ".endc"
     puts $f ".end"
     close $f
+    # notes arrive on stderr at any moment: keep them out of the printed readings
     set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} err]} {
+    set notes [file join $dir $name.err]
+    if {[catch {exec ngspice -b $deck > $log 2> $notes} err]} {
         puts stderr "trim bench: ngspice failed on $name.sp: $err"
         exit 1
     }
-    set f [open $log]
-    set out [read $f]
-    close $f
-    if {[regexp -line {^Error.*$} $out line]} {
-        puts stderr "trim bench: $name.sp: $line"
-        exit 1
+    set out ""
+    foreach path [list $log $notes] {
+        set f [open $path]
+        set text [read $f]
+        close $f
+        if {[regexp -line {^.*Error.*$} $text line]} {
+            puts stderr "trim bench: $name.sp: $line"
+            exit 1
+        }
+        if {$path eq $log} {
+            set out $text
+        }
     }
     return $out
 }
 
 # 1. readings at codes 0 and 255
-set ctl ""
+# print honours numdgt, echo of $& keeps six digits (10 uV at 1 V)
+set ctl "set numdgt=12\n"
 foreach code {0 255} {
     append ctl "alterparam trim_drv code=$code\nreset\n"
     foreach t {-40 27 125} {
-        append ctl "set temp=$t\nop\necho \"reading $code $t \$&v(vref)\"\n"
+        append ctl "set temp=$t\nop\necho \"reading $code $t\"\nprint v(vref)\n"
     }
 }
 set out [simulate readings $ctl]
@@ -57,7 +66,7 @@ set readings [file join $dir readings.txt]
 set f [open $readings w]
 puts $f "# code temp_C vref_V, from readings.sp"
 set n 0
-foreach {- code t v} [regexp -all -inline -line {^reading (\S+) (\S+) (\S+)$} $out] {
+foreach {- code t v} [regexp -all -inline -line {^reading (\S+) (\S+)\nv\(vref\) = (\S+)$} $out] {
     puts $f "$code $t $v"
     incr n
 }
@@ -79,12 +88,12 @@ if {![regexp -line {^code = (\d+)$} $res - code]} {
 puts "trim_code = $code"
 
 # 3. the chosen code over temperature
-set ctl "alterparam trim_drv code=$code\nreset\nset temp=27\nop\necho \"v27 \$&v(vref)\"\n"
+set ctl "set numdgt=12\nalterparam trim_drv code=$code\nreset\nset temp=27\nop\nlet v27 = v(vref)\nprint v27\n"
 append ctl "dc temp -40 125 5\nlet vmax = vecmax(v(vref))\nlet vmin = vecmin(v(vref))\n"
-append ctl "let npts = length(v(vref))\necho \"vmax \$&vmax\"\necho \"vmin \$&vmin\"\necho \"npts \$&npts\"\n"
+append ctl "let npts = length(v(vref))\nprint vmax vmin npts\n"
 set out [simulate sweep $ctl]
 foreach k {v27 vmax vmin npts} {
-    if {![regexp -line "^$k (\\S+)\$" $out - val] || ![string is double -strict $val]} {
+    if {![regexp -line "^$k = (\\S+)\$" $out - val] || ![string is double -strict $val]} {
         puts stderr "trim bench: no $k in sweep.log"
         exit 1
     }

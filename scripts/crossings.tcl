@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 # usage, from the project's root: tclsh scripts/crossings.tcl [corner ...]
+source [file join [file dirname [info script]] readers.tcl]
 
 set config benches/records.toml
 set benches {vref stab psrr startup ron headroom}
@@ -15,28 +16,8 @@ foreach corner $corners {
     foreach bench $benches {
         # signoff sim exits non-zero when a row is missed: the printed lines carry the verdicts
         catch {exec signoff sim $config $bench --corner $corner 2>@1} out
-        set figures {}
-        set rows {}
-        foreach line [split $out \n] {
-            if {[regexp "^$bench $corner\[^:\]*: (.*)\$" $line - text]} {
-                # a failed run prints its error where the figures stand
-                if {![regexp {^[A-Za-z0-9_]+=} $text]} {
-                    incr failed
-                }
-                lappend figures $text
-            } elseif {[regexp {^row (\S+), ([a-z ]+?)( on the schematic)?[:;(]} $line - row verdict]} {
-                regexp {: ([-0-9.eE+]+)} $line - value
-                lappend rows "$row $verdict[expr {[info exists value] ? " ($value)" : ""}]"
-                unset -nocomplain value
-                if {$verdict ne "met"} {
-                    incr failed
-                }
-            }
-        }
-        if {![llength $figures] || ![llength $rows]} {
-            lappend figures "no figures or rows: [string range [string map {\n " "} $out] 0 300]"
-            incr failed
-        }
+        lassign [read_crossing $bench $corner $out] figures rows failures
+        incr failed $failures
         puts "| $corner | $bench | [join $figures {; }] | [join $rows {; }] |"
     }
 }

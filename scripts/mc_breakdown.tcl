@@ -24,6 +24,7 @@ if {$argc > 1} {
 }
 
 source [file join [file dirname [info script]] project_copy.tcl]
+source [file join [file dirname [info script]] readers.tcl]
 
 # The kit's mismatch switch is global, so a group is measured alone by giving every other device
 # mult = 1e12 in a copy of the netlists: in the kit's subcircuits mult only divides the mismatch
@@ -55,13 +56,7 @@ proc spread {dir} {
     set f [open [file join $dir build signoff bandgap.sim.mc spec values.csv]]
     set text [read $f]
     close $f
-    if {![regexp -line {^vref_untrimmed_spread,"tt, sigma/mean of (\d+) samples",([-0-9.eE+]+),} $text - n value]} {
-        error "no vref_untrimmed_spread in $dir's values.csv"
-    }
-    if {$n != $samples} {
-        error "$dir: $n samples, not $samples"
-    }
-    return $value
+    return [read_spread $text $samples $dir]
 }
 
 # every cell loud, the kit's whole mismatch

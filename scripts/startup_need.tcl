@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] project_copy.tcl]
+source [file join [file dirname [info script]] readers.tcl]
 
 set config benches/records.toml
 set corners {tt ss_cold ff_hot ff_lowv_hot ss_lowr_cold ss_lowr_hot ff_highr_cold ff_highr_hot}
@@ -53,11 +54,7 @@ foreach {case devices} $cases {
         foreach figure {t_settle_us t_bias_us end_err_pct} {
             set values {}
             foreach temp {-40 125} {
-                if {[regexp "startup $corner temp=$temp\[^:\]*: \[^\\n\]*\\m$figure=(\[-0-9.eE+\]+)" $text - value]} {
-                    lappend values $value
-                } else {
-                    lappend values "no run"
-                }
+                lappend values [startup_figure $text $corner $temp $figure]
             }
             lappend cells [join $values ", "]
         }

@@ -1,4 +1,5 @@
-# all.tcl -- run every *.test under tests/trim and tests/benches; exit status 1 if any fails.
+# all.tcl -- run every *.test under tests/trim, tests/benches, tests/scripts and tests/model; exit status 1 if
+# any fails.
 #
 #   tclsh tests/all.tcl [tcltest options]
 #
@@ -19,7 +20,7 @@ proc tcltest::cleanupTestsHook {} {
     }
 }
 set bad 0
-foreach dir {trim benches} {
+foreach dir {trim benches scripts model} {
     tcltest::configure -testdir [file join $::testroot $dir] -singleproc 1
     tcltest::configure {*}$argv
     if {[tcltest::runAllTests]} {

@@ -7,6 +7,7 @@
 #     PARAMS  a .param line's body that overrides the cases' parameters
 #   returns a dict of every "name = number" ngspice printed, plus "errors", the count of its
 #   lines that start with Error.
+#   ::controllog keeps ngspice's whole output.
 
 package require Tcl 8.6
 package require tcltest 2.5
@@ -36,6 +37,7 @@ proc run_control {bench cases params} {
     puts $out ".end"
     close $out
     catch {exec ngspice -b $deck 2>@1} log
+    set ::controllog $log
     set res [dict create errors [regexp -all -line {^Error} $log]]
     foreach {- k v} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
         if {[string is double -strict $v]} {
