@@ -1,7 +1,7 @@
 # lirbandgap: targets.  signoff, ngspice and tclsh must be on PATH (see README, "Tools").
 CONFIG := signoff/bandgap.toml
 
-.PHONY: help vref test signoff bench lock clean layout picture mc-breakdown crossings startup-need noise-breakdown startup-skew
+.PHONY: help vref test signoff bench lock clean layout model picture mc-breakdown crossings startup-need noise-breakdown startup-skew plots trim-mismatch supply-sweep
 
 help:
 	@echo "make vref      the reference's main bench (Vref over temperature) at tt, on the schematic"
@@ -10,12 +10,16 @@ help:
 	@echo "make bench B=name [C=corner]   one bench at one corner while designing"
 	@echo "make lock      compare the project's copy of the locked limits with ../shared/lock"
 	@echo "make layout    the drawn core's GDS (build/layout/bgr_core.gds) from layout/*.tcl"
+	@echo "make model     the Verilog-A model compiled by OpenVAF (build/model/bgr.osdi)"
 	@echo "Records kept outside CI (results in doc/records.md):"
 	@echo "make mc-breakdown   untrimmed Vref spread by device group, 30 samples at tt, schematic"
 	@echo "make crossings      the short benches at the crossings of benches/records.toml"
 	@echo "make startup-need   start-up with each start-up circuit removed, corners and crossings"
 	@echo "make noise-breakdown  0.1-10 Hz output noise by device at tt"
 	@echo "make startup-skew   start-up at -40 C with 3-sigma amplifier offsets towards off, schematic"
+	@echo "make plots          the datasheet's curves (doc/*.png) at tt, extracted core"
+	@echo "make trim-mismatch  the trim procedure on 30 mismatch samples at tt, extracted core"
+	@echo "make supply-sweep   Vref at code 128 over the supply at tt, ss_cold and ff_hot, extracted core"
 
 vref: layout
 	signoff sim $(CONFIG) vref --corner tt
@@ -35,10 +39,19 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout: build/layout/bgr_core.gds
 build/layout/bgr_core.gds: $(wildcard layout/*.tcl)
 	mkdir -p build/layout
+	rm -f $@
 	$(MAGIC) layout/bgr_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@# Magic exits 0 after a script error, so its log is read too
+	@! grep -n "Error" build/layout/magic.log
 	test -s $@
 
-signoff: layout
+# the Verilog-A model, compiled for ngspice
+model: build/model/bgr.osdi
+build/model/bgr.osdi: model/bgr.va
+	mkdir -p build/model
+	openvaf model/bgr.va -o $@
+
+signoff: layout model
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; \
@@ -67,3 +80,20 @@ noise-breakdown: layout
 
 startup-skew:
 	for c in tt ss_cold ff_hot; do signoff sim benches/records.toml startup_skew --corner $$c --schematic --at temp=-40 | head -1; done
+
+# matplotlib, pinned, in a venv of its own under build/
+PLOTENV := build/plotenv
+$(PLOTENV)/ready:
+	rm -rf $(PLOTENV)
+	python3 -m venv $(PLOTENV)
+	$(PLOTENV)/bin/pip install --quiet matplotlib==3.11.2 numpy==2.4.6
+	touch $@
+
+plots: layout $(PLOTENV)/ready
+	$(PLOTENV)/bin/python scripts/plots.py plots
+
+trim-mismatch: layout
+	python3 scripts/plots.py trim-mismatch
+
+supply-sweep: layout $(PLOTENV)/ready
+	$(PLOTENV)/bin/python scripts/plots.py supply-sweep
