@@ -103,3 +103,69 @@ extracted netlist has no sizing parameters. Run on 2026-12-25.
 narrowest device the kit models (k from 3/13 to 0.016), the bow at code 128 is 5.05 mV and the
 untrimmed box TC 190 ppm/°C, against 0.55 mV and 3.3 ppm/°C as built (curvature bench on the
 schematic at tt; 0.54 mV on the extracted core in CI). Run on 2026-12-25.
+
+## Trim over mismatch
+
+`make trim-mismatch` (scripts/plots.py) runs `signoff sim benches/records.toml trim --corner tt
+--samples 30 -j 4`. The trim bench is the production procedure: readings at codes 0 and 255 at −40,
+27 and 125 °C, the code that trim/trim.tcl picks from them, then the box TC at that code from −40 to
+125 °C in 5 °C steps. It is applied once to each of 30 mismatch samples (fixed seeds 1 to 30) at tt,
+on the extracted core with the schematic bias, PTAT and CTAT blocks. The run was made from the
+working tree on top of commit b2ecf69, before these targets were committed, and took 2.4 minutes
+with four ngspice runs at a time. Nothing failed.
+
+| figure | value |
+|---|---|
+| samples within 20 ppm/°C | 30 of 30 |
+| samples within 10 ppm/°C | 30 of 30 |
+| worst box TC | 4.97 ppm/°C (sample 12, code 133) |
+| median box TC | 3.75 ppm/°C |
+| best box TC | 2.88 ppm/°C (sample 2) |
+| codes picked | 121 to 147 (σ 5.9 codes) |
+| without mismatch | code 132, 4.29 ppm/°C |
+
+Each sample's code and box TC (ppm/°C):
+
+| sample | code | TC | sample | code | TC | sample | code | TC |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 147 | 3.97 | 11 | 142 | 4.72 | 21 | 136 | 3.54 |
+| 2 | 133 | 2.88 | 12 | 133 | 4.97 | 22 | 132 | 3.55 |
+| 3 | 139 | 3.47 | 13 | 131 | 4.16 | 23 | 138 | 3.79 |
+| 4 | 133 | 3.30 | 14 | 127 | 4.33 | 24 | 129 | 4.30 |
+| 5 | 135 | 4.05 | 15 | 131 | 3.25 | 25 | 125 | 3.56 |
+| 6 | 130 | 3.75 | 16 | 135 | 4.11 | 26 | 130 | 4.03 |
+| 7 | 130 | 3.47 | 17 | 142 | 4.54 | 27 | 130 | 3.99 |
+| 8 | 121 | 3.57 | 18 | 135 | 3.22 | 28 | 130 | 3.75 |
+| 9 | 125 | 3.69 | 19 | 130 | 3.58 | 29 | 139 | 3.27 |
+| 10 | 139 | 3.54 | 20 | 130 | 4.47 | 30 | 123 | 3.81 |
+
+After trimming, what remains is Vref's bow about its end-point line, and mismatch changes it
+little: the worst sample is 0.7 ppm/°C above the run without mismatch.
+
+## Vref against supply
+
+`make supply-sweep` (scripts/plots.py) runs `signoff sim benches/records.toml supply --corner
+tt,ss_cold,ff_hot --at temp=-40,27,125 -j 4`. The bench (benches/supply.sp) sweeps the supply
+source from 1.71 to 1.98 V in 10 mV steps at code 128, with 10 pF on Vref. Each corner sets the
+process, R and C, the sweep replaces its supply, and `--at` sets the temperature. Figures are from
+the extracted core with the schematic bias, PTAT and CTAT blocks. The change is the largest minus
+the smallest Vref over the 28 points, and the rejection is 20·log10(270 mV / change). The run was
+made from the working tree on top of commit b2ecf69, before these targets were committed, and took
+34 seconds. Nothing failed.
+
+| corner | temperature | Vref at 1.8 V | change over 1.71–1.98 V | as rejection |
+|---|---|---|---|---|
+| tt | −40 °C | 1.0007 V | 0.140 mV | 65.7 dB |
+| tt | 27 °C | 1.0001 V | 0.112 mV | 67.6 dB |
+| tt | 125 °C | 0.9994 V | 0.120 mV | 67.1 dB |
+| ss_cold | −40 °C | 1.0029 V | 0.147 mV | 65.3 dB |
+| ss_cold | 27 °C | 1.0027 V | 0.110 mV | 67.8 dB |
+| ss_cold | 125 °C | 1.0023 V | 0.104 mV | 68.3 dB |
+| ff_hot | −40 °C | 0.9987 V | 0.139 mV | 65.7 dB |
+| ff_hot | 27 °C | 0.9977 V | 0.117 mV | 67.3 dB |
+| ff_hot | 125 °C | 0.9969 V | 0.154 mV | 64.9 dB |
+
+Vref rises with the supply throughout in all nine runs, slightly faster at the low end, so the
+change is V(1.98 V) − V(1.71 V) (doc/vref_supply.png, drawn by the same run). At tt and 27 °C the
+67.6 dB agrees with the low-frequency end of the small-signal PSRR in doc/psrr.png (67.3 dB at
+0.1 Hz, `make plots`).
