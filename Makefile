@@ -1,7 +1,7 @@
 # lirbandgap: targets.  signoff, ngspice and tclsh must be on PATH (see README, "Tools").
 CONFIG := signoff/bandgap.toml
 
-.PHONY: help vref test signoff bench lock clean layout model picture mc-breakdown crossings startup-need noise-breakdown startup-skew plots trim-mismatch supply-sweep
+.PHONY: help vref test signoff bench lock clean layout model picture mc-breakdown crossings startup-need noise-breakdown startup-skew plots trim-mismatch supply-sweep model-codes
 
 help:
 	@echo "make vref      the reference's main bench (Vref over temperature) at tt, on the schematic"
@@ -20,6 +20,7 @@ help:
 	@echo "make plots          the datasheet's curves (doc/*.png) at tt, extracted core"
 	@echo "make trim-mismatch  the trim procedure on 30 mismatch samples at tt, extracted core"
 	@echo "make supply-sweep   Vref at code 128 over the supply at tt, ss_cold and ff_hot, extracted core"
+	@echo "make model-codes    the model fitted at tt, ss_cold and ff_hot: all 256 codes over temperature"
 
 vref: layout
 	signoff sim $(CONFIG) vref --corner tt
@@ -97,3 +98,6 @@ trim-mismatch: layout
 
 supply-sweep: layout $(PLOTENV)/ready
 	$(PLOTENV)/bin/python scripts/plots.py supply-sweep
+
+model-codes: layout model
+	tclsh scripts/model_codes.tcl

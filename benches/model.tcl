@@ -508,6 +508,11 @@ foreach {key value} $params {
     if {$key in {weight_err lsb}} continue
     append card "\n+ $key=$value"
 }
+# the fitted card, for records that run the model alone (make model-codes)
+set f [open [file join $dir bgr_model.card] w]
+puts $f $card
+close $f
+
 set sweep ""
 foreach code {0 128 255} {
     append sweep "alterparam trim_drv code=$code\nreset\ndc temp -40 125 5\nwrdata $dir/SIDE_$code.txt v(vref)\n"

@@ -91,3 +91,17 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     start-up's tie of ao. The first start-up-need run, which grounds the gates of named devices, so
     grounded the P cascode as well, and its "no core start-up" row was void. Fix: the tie is `xmtie`;
     the run was repeated.
+19. **Model 0.30 mV off at codes 0 and 255.** The first full fit (model bench at tt) agreed within
+    0.10 mV at code 128 but tilted by ±0.3 mV over temperature at codes 0 and 255. Holding vref at
+    each code's own level and adding the copies' output conductance changed nothing. Cause: the CTAT
+    generator's offset and K_3 move with I_C by an amount that itself grows with temperature, and the
+    fit had one I_C slope for all temperatures. Fix: a cross term in I_C·(T − 27 °C) for K_C, K_3 and
+    the CTAT offset: 0.177 mV worst at tt.
+20. **Integer crossing.** The fit's crossing and interpolation divided in integers when given whole
+    numbers (a known line crossing 2 at 1.5 gave 1; tests/model/fit.test). The bench always passes
+    ngspice's decimals, so no fitted figure was wrong. Fix: the division is in doubles.
+21. **A failed layout script left the old GDS.** While the R4 fault was drawn, a Magic script error
+    ("a channel needs 8 tracks") left the previous build/layout/bgr_core.gds in place and `make
+    layout` succeeded, because Magic exits 0 after a script error. Fix: the rule deletes its target
+    first and fails on an error in Magic's log. The fault itself taps bit 6 early, which keeps the
+    array's geometry; removing units shifted the array and broke the channel.

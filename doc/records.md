@@ -169,3 +169,41 @@ Vref rises with the supply throughout in all nine runs, slightly faster at the l
 change is V(1.98 V) − V(1.71 V) (doc/vref_supply.png, drawn by the same run). At tt and 27 °C the
 67.6 dB agrees with the low-frequency end of the small-signal PSRR in doc/psrr.png (67.3 dB at
 0.1 Hz, `make plots`).
+
+## The model at every corner and code
+
+`make model-codes` (scripts/model_codes.tcl) runs the model bench (benches/model.tcl) at tt, ss_cold
+and ff_hot with `signoff sim signoff/bandgap.toml model --corner tt,ss_cold,ff_hot -j 3`. At each
+corner the bench fits the model from its block runs (the extracted core's pnp array, resistors and
+amplifier, the schematic PTAT and CTAT copies and bias) and compares it with the transistors (the
+extracted core with the schematic blocks) from −40 to 125 °C in 5 °C steps at codes 0, 128 and 255.
+The script then runs the fitted model alone at all 256 codes from −40 to 125 °C in 1 °C steps, and
+applies the production procedure (trim/trim.tcl) to the model's readings at codes 0 and 255. The
+run was made at commit 1df5870 with this script and target uncommitted, and took 3.9 minutes.
+Nothing failed.
+
+| corner | model − transistors, worst at codes 0 / 128 / 255 | model − transistors, end-point slope S at 0 / 128 / 255 | R4 weights, worst deviation |
+|---|---|---|---|
+| tt | −0.133 / −0.102 / +0.177 mV | −0.160 / −0.134 / −0.134 mV | 0.032 LSB |
+| ss_cold | −0.139 / −0.101 / +0.184 mV | −0.113 / −0.099 / −0.109 mV | 0.040 LSB |
+| ff_hot | −0.207 / −0.165 / +0.171 mV | −0.261 / −0.213 / −0.189 mV | 0.022 LSB |
+
+Only tt is a row (model_agreement, 0.5 mV). The agreement at ss_cold and ff_hot is recorded here
+and holds within 0.21 mV.
+
+All 256 codes on the model:
+
+| corner | end-point TC at codes 0, 255 | largest TC step | smallest TC step (at code) | procedure's code | box TC there |
+|---|---|---|---|---|---|
+| tt | −230.9, +189.7 ppm/°C | 1.83 | 1.49 (255) | 133 | 2.68 ppm/°C |
+| ss_cold | −224.9, +193.7 ppm/°C | 1.82 | 1.48 (255) | 130 | 2.15 ppm/°C |
+| ff_hot | −234.9, +187.1 ppm/°C | 1.83 | 1.49 (255) | 135 | 3.51 ppm/°C |
+
+The model's TC steps follow the transistors' largest step (1.83 ppm/°C in CI) and grow smoothly
+with the code. The smallest step on the transistors is 1.05 ppm/°C at ss_cold (codes bench, CI),
+where the switches' leakage bends the 127 → 128 step, and the model, whose R4 is the sum of its bit
+weights, does not have that bend. On transistors the procedure picks code 132 at tt with a box TC
+of 4.29 ppm/°C (`make plots`); the model picks 133, since its end-point slope is 0.13 mV lower, and
+its box TC is lower because its error over temperature (up to ±0.1 mV at code 128) smooths part
+of the transistors' bow. The model serves the code's effect and the trim range, not the last
+ppm/°C of the trimmed TC, which is judged on transistors (row tc_trimmed).
