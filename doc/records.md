@@ -179,7 +179,7 @@ amplifier, the schematic PTAT and CTAT copies and bias) and compares it with the
 extracted core with the schematic blocks) from −40 to 125 °C in 5 °C steps at codes 0, 128 and 255.
 The script then runs the fitted model alone at all 256 codes from −40 to 125 °C in 1 °C steps, and
 applies the production procedure (trim/trim.tcl) to the model's readings at codes 0 and 255. The
-run was made at commit 1df5870 with this script and target uncommitted, and took 3.9 minutes.
+run was made at commit 1df5870 with this script, its target and the bench's card file not yet committed, and took 3.9 minutes.
 Nothing failed.
 
 | corner | model − transistors, worst at codes 0 / 128 / 255 | model − transistors, end-point slope S at 0 / 128 / 255 | R4 weights, worst deviation |
