@@ -20,10 +20,16 @@ vp4 p4 0 0
 vp5 p5 0 0
 vp6 p6 0 0
 vp7 p7 0 0
+* KLU, and no plain Newton try before gmin stepping: each of the 768 cold operating points solves
+* about three times faster, to the same figures
+.option klu noopiter
 .control
 * ngspice keeps let-vectors in the plot of the last analysis, so the loop carries its state in
 * variables (set) and converts with $& (six digits) after each analysis.  V(125) - V(-40) is taken
 * within one DC sweep (-40 and 125 C) and carried in uV, so the six digits lose nothing that matters.
+* Only vref and vdd are saved, and each code's plots are destroyed: 768 plots of every node of the
+* extracted core took 2 GB and slowed each analysis about five times.
+save v(vref) v(vdd)
 op
 set vddv = "$&v(vdd)"
 set code = 0
@@ -63,6 +69,7 @@ repeat 256
   set tcprev = "$&tc"
   let nc = $code + 1
   set code = "$&nc"
+  destroy all
 end
 * tcprev now holds TC(255)
 let up = $tcprev - $tc0

@@ -8,8 +8,10 @@ pnp on a CTAT current) to the PTAT loop; the trim switches R4, the bottom of the
 
 The core (amplifier, pnp array, R1 to R4 with the trim switches and buffers) is drawn in Magic from
 the kit's device generators and signed off extracted; the bias, PTAT and CTAT blocks are
-hand-written SPICE. The Verilog-A model and the datasheet are not built yet (`signoff/pending`).
-There is no synthesised logic: the trim bits are pins, buffered by transistor inverters in the core.
+hand-written SPICE. A Verilog-A model (`model/bgr.va`, compiled by OpenVAF) gives Vref against
+temperature, code and supply, with its parameters fitted from block simulations at each corner.
+There is no synthesised logic, so there is no digital flow: the trim bits are pins, buffered by
+transistor inverters in the core. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -37,18 +39,18 @@ The drawn core is 175 × 296 µm (51,792 µm², over the plan's 40,000 µm² bud
 
 ## Results
 
-Figures from the CI run of this landing (`bash .ci/run` in a clean clone of commit 45f563a, 15 minutes
-on 8 cores; the commits after it change only documents): `signoff run` at the corners tt (1.8 V,
-27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C), with
-30 mismatch samples where a row asks. The core is the **extracted layout** (capacitance only); the
-bias, PTAT and CTAT blocks are **schematic**. "Worst" is over the corners, temperatures, codes and
-samples of the row. The verdict of `signoff/bandgap.toml` is **SIGNOFF OPEN**: not signed off, with
-what fails on `signoff/pending`; `signoff/bgr_core.toml` (the core's DRC, LVS, extraction, its pnp
-row and its layout fault) gives **SIGNOFF PASS**.
+Figures from the run of commit ae290d3 (`signoff run` on both configurations in the project's
+root): the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and C) and ff_hot
+(ff, 1.98 V, 125 °C, low R and C), with 30 mismatch samples where a row asks. The core is the
+**extracted layout** (capacitance only); the bias, PTAT and CTAT blocks are **schematic**; the model
+row compares the **Verilog-A model** with them. "Worst" is over the corners, temperatures, codes
+and samples of the row. Both configurations gave **SIGNOFF PASS** in that run: every row of the
+lock is met and the planted faults are caught. The stretch row noise_stretch is missed and gates
+nothing; the budgets left on `signoff/pending` are not rows.
 
 | row | limit | worst (where) | state |
 |---|---|---|---|
-| tc_trimmed: box TC at the procedure's code | ≤ 20 ppm/°C | 4.63 (ff_hot); tt 4.29 | met, extracted core |
+| tc_trimmed: box TC at the procedure's code | ≤ 20 ppm/°C | 4.63 (ff_hot); tt 4.29 | met |
 | vref_untrimmed_spread: σ/mean at 27 °C, code 128 | ≤ 0.5 % | 0.27 % (tt, 30 samples) | met |
 | trim_bracket: codes 0/255 bracket zero TC | ≥ 0 ppm/°C | 164 (ff_hot, sample 1) | met |
 | tc_step_max | ≤ 3 ppm/°C | 1.83 (ff_hot) | met |
@@ -63,7 +65,7 @@ row and its layout fault) gives **SIGNOFF PASS**.
 | amp_tail_headroom | ≥ 150 mV | 285 (ss_cold) | met |
 | vref_typical: 27 °C, code 128 (tt) | 0.985–1.015 V | 1.0001 | met |
 | vref_corners: −40, 27, 125 °C, code 128 | 0.95–1.05 V | 0.9970–1.0028 | met |
-| model_agreement | ≤ 0.5 mV | — | not built (pending) |
+| model_agreement, codes 0, 128, 255 (tt) | ≤ 0.5 mV | 0.177 (code 255) | met |
 | tc_trimmed_stretch (stretch) | ≤ 10 ppm/°C | 4.63 | met |
 | noise_stretch, 0.1–10 Hz (stretch, tt) | ≤ 30 µV | 70.2 | missed (stretch, gates nothing): the kit's pnp flicker noise |
 | *own:* psrr_margin | ≥ 56 dB | 59.8 (ss_cold, code 0) | met |
@@ -71,13 +73,17 @@ row and its layout fault) gives **SIGNOFF PASS**.
 | *own:* startup_mismatch, 30 samples at tt, −40 °C | ≤ 100 µs | 52.7 (sample 12) | met |
 | *own:* startup_end_level (and over the samples), startup_dc_level | ≤ 1 %; 0.95–1.05 V | 5e-4 %; 0.997–1.003 V | met |
 | *own:* curvature_bow at code 128 | ≤ 1.0 mV | 0.64 (ff_hot) | met |
+| *own:* r4_weight_error, R4's fitted bit weights against 2^i (tt) | ≤ 0.5 LSB | 0.032 | met |
 | *bgr_core:* array_dveb, ΔV_EB over V_T ln 24 | 0.98–1.02 | 1.013 (ss_cold) | met |
 
 Faults planted in CI: `core_startup_wrong_node` (the core start-up's detector on the wrong node;
-caught by the startup row) and `pnp_missing_via` (one emitter via of the pnp array; caught by LVS).
-Records kept outside CI (mismatch and noise breakdowns, crossings, start-up need) are in
-[doc/records.md](doc/records.md) and [doc/crossings.md](doc/crossings.md); the review findings and
-their state are in [doc/design_review.rst](doc/design_review.rst), design failures in
+caught by the startup row), `r4_bit6_short_tap` (bit 6 of R4 tapped two units early, in the layout
+and the schematic generator alike; caught by tc_monotonic and by r4_weight_error, two entries) and
+`pnp_missing_via` (one emitter via of the pnp array; caught by LVS). Records kept outside CI
+(mismatch and noise breakdowns, crossings, start-up need, trim over mismatch, Vref against supply,
+the model at every corner and code) are in [doc/records.md](doc/records.md) and
+[doc/crossings.md](doc/crossings.md); the review findings and their state are in
+[doc/design_review.rst](doc/design_review.rst), design failures in
 [doc/failures.md](doc/failures.md).
 
 ## Set up and run
@@ -86,9 +92,9 @@ On a fresh machine of the project's kind (ngspice, Magic, the kit and signoff co
 Debian packages are what `.ci/run` installs too):
 
     apt-get install -y make tcl && make vref   # the main bench: Vref at tt, and the curvature with and without the T·lnT term
-    make test                                  # the project's tests (tcltest: trim procedure, bench measurements)
+    make test                                  # the project's tests (tcltest: trim procedure, bench measurements, model fit)
 
-`make signoff` draws the core (`make layout`) and runs `signoff run` on every configuration in
+`make signoff` draws the core (`make layout`), compiles the model (`make model`) and runs `signoff run` on every configuration in
 `signoff/` (what CI does after the tests); `make bench B=codes C=ss_cold` runs one bench at one
 corner; `make help` lists the record targets.
 
@@ -99,8 +105,9 @@ corner; `make help` lists the record targets.
   simulates every bench at the corners tt, ss_cold and ff_hot (and mismatch samples where a row asks)
   and holds each figure to the locked limits (`signoff/bandgap.limits.toml`, an equal copy of the
   lock). SIGNOFF OPEN means that everything that failed is on `signoff/pending`: not signed off.
-- ngspice (45), Magic, the SKY130 kit under `$PDK_ROOT` (models from `libs.tech/combined`),
+- ngspice (45), Magic, OpenVAF, the SKY130 kit under `$PDK_ROOT` (models from `libs.tech/combined`),
   tclsh 8.6 with tcltest, and `$PYTHON_EXE` with the klayout module for the layout picture.
+  `make plots` installs a pinned matplotlib into a venv under `build/` for the datasheet's curves.
 
 ## Files
 
@@ -108,9 +115,10 @@ corner; `make help` lists the record targets.
 |---|---|
 | `spice/` | one block a file, hand-written: `bgr` (top), `bgr_bias`, `bgr_core` (`bgr_amp`, `bgr_pnp`, `bgr_res`, `bgr_trimbit`), `bgr_ptat`, `bgr_ctat`; `bgr_res.spice` is typed out by `bgr_res.tcl` |
 | `layout/` | Magic Tcl scripts that draw `bgr_pnp`, `bgr_res`, `bgr_amp` and assemble `bgr_core` (`make layout`); `picture.py` draws `doc/bgr_core.png` |
-| `benches/` | plain ngspice decks, one per bench the rows name, and `trim.tcl`, the trim command bench; `array.sp` for the core alone; `records.toml` holds the crossing corners and the schematic-only benches run by make targets |
+| `benches/` | plain ngspice decks, one per bench the rows name; `trim.tcl` and `model.tcl`, the trim and model command benches; `array.sp` for the core alone; `records.toml` holds the crossing corners and the benches run by make targets (plots, supply, schematic-only) |
+| `model/` | `bgr.va`, the Verilog-A model (`make model`), and `fit.tcl`, the fit that the model bench uses |
 | `trim/trim.tcl` | the production trim procedure: codes 0 and 255 at −40/27/125 °C → the code that zeroes the end-point slope |
-| `scripts/` | the record targets: mismatch breakdown, crossings, start-up need, noise breakdown |
-| `tests/` | tcltest: the trim procedure (`tests/trim`), the measurements of stab, codes and bracket on known loops and curves (`tests/benches`); inputs in `tests/cases/`; planted faults in `tests/faults/` |
-| `signoff/` | `bandgap.toml` (cells, benches, the project's own rows, the start-up fault), `bgr_core.toml` (the drawn core), the locked limits' copy, `pending` |
-| `doc/` | `design_review.rst`, `failures.md`, `records.md`, `crossings.md`, the core's picture |
+| `scripts/` | the record targets: mismatch breakdown, crossings, start-up need, noise breakdown, the model at every code (`model_codes.tcl`), the datasheet's curves and two records (`plots.py`); `readers.tcl`, their readers |
+| `tests/` | tcltest: the trim procedure (`tests/trim`), every bench's measurements on known circuits (`tests/benches`), the record scripts' readers (`tests/scripts`), the model's fit and the compiled model against its equations (`tests/model`); inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `signoff/` | `bandgap.toml` (cells, benches, the project's own rows, the start-up and R4 faults), `bgr_core.toml` (the drawn core), the locked limits' copy, `pending` |
+| `doc/` | `datasheet.md` and its curves, `design_review.rst`, `failures.md`, `records.md`, `crossings.md`, the core's picture |

@@ -105,3 +105,9 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     layout` succeeded, because Magic exits 0 after a script error. Fix: the rule deletes its target
     first and fails on an error in Magic's log. The fault itself taps bit 6 early, which keeps the
     array's geometry; removing units shifted the array and broke the channel.
+22. **The codes bench held CI at 33 minutes.** With the R4 fault planted, signoff ran the codes bench
+    at three corners on two cores, and each run took 11 minutes (the whole run of commit ae290d3:
+    faults 1293 s). Cause: ngspice kept all 768 plots with every node of the extracted core (2 GB),
+    which slowed each analysis, and each cold operating point first tried plain Newton before gmin
+    stepping. Fix: the bench saves only vref and vdd, destroys each code's plots, and uses KLU
+    without the plain Newton try: 3.5 minutes at tt, the same TC steps.
