@@ -46,7 +46,9 @@ root): the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high R an
 row compares the **Verilog-A model** with them. "Worst" is over the corners, temperatures, codes
 and samples of the row. Both configurations gave **SIGNOFF PASS** in that run: every row of the
 lock is met and the planted faults are caught. The stretch row noise_stretch is missed and gates
-nothing; the budgets left on `signoff/pending` are not rows.
+nothing; the budgets left on `signoff/pending` are not rows. The release run (`signoff run signoff/bandgap.toml --release`,
+then the same for `signoff/bgr_core.toml`, at commit d5f354b, whose codes bench is faster, 12 minutes
+in all) gave **SIGNOFF PASS** for both, with the same figures.
 
 | row | limit | worst (where) | state |
 |---|---|---|---|

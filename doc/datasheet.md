@@ -39,10 +39,11 @@ by transistor inverters in the core, so the macro has no digital flow.
 | vdd | supply | 1.71 to 1.98 V | — |
 | vss | ground | 0 V (also the pnp collectors and the substrate) | — |
 | vref | output | 1.000 V nominal, about 400 kΩ source resistance (R2) | — |
-| t0 … t7 | input | CMOS on vdd: high above about vdd/2, low below; t0 is the LSB | reads 0 (a weak keeper holds it low from power-up) |
+| t0 … t7 | input | driven to vdd for a 1 and to vss for a 0; t0 is the LSB | reads 0 (a weak keeper holds it low from power-up) |
 
-Each trim pin drives one long-channel gate, so a driven pin draws only leakage, and the keeper
-draws no static current in either state.
+Each trim pin drives the gates of one long-channel inverter and the drain of the keeper, so a
+driven pin draws only leakage, and the keeper draws no static current in either state. The
+inverter's switching level was not characterised; the model reads a pin above vdd/2 as a 1.
 
 ## Operating conditions
 
@@ -97,14 +98,15 @@ model with them.
 The code sets R4 = code · 1 kΩ at the bottom of the CTAT resistor, so a higher code lowers the CTAT
 current and turns the end-point TC positive. At tt one LSB moves the end-point TC by about
 +1.65 ppm/°C (from −230 ppm/°C at code 0 to +190.5 ppm/°C at code 255) and Vref at 27 °C by about
-−0.59 mV (1.080 V at code 0, 0.930 V at code 255). The TC step is monotonic in the code at every
+−0.56 mV (1.080 V at code 0, 0.939 V at code 255). The TC step is monotonic in the code at every
 corner (largest step 1.83 ppm/°C). An untrimmed part at code 128 has a box TC of about 9 ppm/°C
 at tt.
 
 The production procedure is `trim/trim.tcl`:
 
 1. Set code 0 and read Vref at −40, 27 and 125 °C. Set code 255 and read Vref at the same three
-   temperatures. Each reading must be settled (allow 100 µs after a code change or power-up).
+   temperatures. Each reading is a settled value: the trim bench reads DC operating points, and
+   the settling after a code change was not simulated.
 2. Write the six readings into a text file, one `code temp_C vref_V` a line (blank lines and `#`
    comments are allowed).
 3. Run `tclsh trim/trim.tcl -c0 888 FILE`. It prints `code = N` on its standard output and the two
@@ -136,12 +138,13 @@ every sample meets 10 ppm/°C, the worst at 4.97 ppm/°C (`make trim-mismatch`, 
   input such as a buffer's gate. A resistive load of R_L lowers Vref by the factor R_L/(R_L + 400 kΩ).
   The phase margins and the start-up are shown with 10 pF; the output pole is 1/(2π·400 kΩ·C_L),
   40 kHz with 10 pF, which also filters the wideband noise.
-- **Decoupling.** Up to a few hundred picofarads more on vref only slows the output pole (the
-  output is outside both loops). The supply needs no more than the chip's usual decoupling: the DC
-  PSRR is above 59.8 dB, but the rejection falls to about 23 dB near 60 kHz (doc/psrr.png).
+- **Decoupling.** Neither loop passes through vref, but stability and start-up were simulated with
+  10 pF only, so a larger load is not characterised. The DC PSRR is at least 59.8 dB, and the
+  rejection falls to about 23 dB near 60 kHz (doc/psrr.png, tt), so the supply should be quiet at
+  those frequencies.
 - **Start-up.** From a 10 µs ramp of vdd, Vref is within 1 % of its final value at most 61.9 µs
   after the ramp (ss_cold, −40 °C). Vref overshoots to about 1.35 V at 125 °C and 1.16 V at −40 °C
-  during start-up (doc/startup.png), so a buffer that follows it must tolerate 1.4 V for about
+  during start-up at tt (doc/startup.png), so a buffer that follows it must tolerate 1.4 V for about
   30 µs, and a converter should wait 100 µs after power-up before it uses the reference.
 - **Trim pins.** Tie each pin to vdd or vss, or drive it from the macro's own supply. An open pin
   reads 0.
@@ -168,7 +171,7 @@ All at tt on the extracted core with 10 pF on vref, from `make plots` at commit 
 |---|---|---|
 | schematic netlists | spice/*.spice (spice/bgr_res.spice typed out by spice/bgr_res.tcl) | hand-written; `tclsh spice/bgr_res.tcl > spice/bgr_res.spice` |
 | layout of the core | build/layout/bgr_core.gds from layout/*.tcl | `make layout` |
-| extracted core | build/signoff/bgr_core/… (capacitance only) | `signoff run signoff/bgr_core.toml` |
+| extracted core | build/extracted/bgr_core.spice (capacitance only, after LVS) | `signoff extract signoff/bgr_core.toml bgr_core` |
 | behavioural model | model/bgr.va, compiled to build/model/bgr.osdi | `make model` |
 | fitted model card | bgr_model.card in the model bench's run folder, one for each corner | `make bench B=model` or `make model-codes` |
 | trim procedure | trim/trim.tcl | used as it is (tclsh) |
