@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 set root [pwd]
 source [file join $root model fit.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists ::env($v)]} {
         puts stderr "model bench: $v is not set"
@@ -18,8 +19,7 @@ set temps {-40 -15 10 27 50 75 100 125}
 set nt [llength $temps]
 
 # Write a deck (circuit lines, then a .control body) at the corner's supply plus dv, run ngspice
-# on it and return what it printed.  Notes arrive on stderr at any moment, so they are kept out of
-# the printed records.
+# on it and return what it printed.
 proc simulate {name circuit control {dv 0}} {
     global root dir
     set deck [file join $dir $name.sp]
@@ -38,26 +38,7 @@ proc simulate {name circuit control {dv 0}} {
     puts $f ".endc"
     puts $f ".end"
     close $f
-    set log [file join $dir $name.log]
-    set notes [file join $dir $name.err]
-    if {[catch {exec ngspice -b $deck > $log 2> $notes} err]} {
-        puts stderr "model bench: ngspice failed on $name.sp: $err"
-        exit 1
-    }
-    set out ""
-    foreach path [list $log $notes] {
-        set f [open $path]
-        set text [read $f]
-        close $f
-        if {[regexp -line {^.*Error.*$} $text line]} {
-            puts stderr "model bench: $name.sp: $line"
-            exit 1
-        }
-        if {$path eq $log} {
-            set out $text
-        }
-    }
-    return $out
+    return [ngspice_run "model bench" $deck]
 }
 
 # Tagged records of a log, or stop the bench

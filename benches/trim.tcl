@@ -2,6 +2,7 @@
 # c0 = (R3 + one switch Ron)/R_LSB = (888 + 0.2) kOhm / 1 kOhm: a resistor ratio, the same at every corner
 set C0 888
 set root [pwd]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists ::env($v)]} {
         puts stderr "trim bench: $v is not set"
@@ -29,27 +30,7 @@ proc simulate {name control} {
     puts $f ".endc"
     puts $f ".end"
     close $f
-    # notes arrive on stderr at any moment: keep them out of the printed readings
-    set log [file join $dir $name.log]
-    set notes [file join $dir $name.err]
-    if {[catch {exec ngspice -b $deck > $log 2> $notes} err]} {
-        puts stderr "trim bench: ngspice failed on $name.sp: $err"
-        exit 1
-    }
-    set out ""
-    foreach path [list $log $notes] {
-        set f [open $path]
-        set text [read $f]
-        close $f
-        if {[regexp -line {^.*Error.*$} $text line]} {
-            puts stderr "trim bench: $name.sp: $line"
-            exit 1
-        }
-        if {$path eq $log} {
-            set out $text
-        }
-    }
-    return $out
+    return [ngspice_run "trim bench" $deck]
 }
 
 # 1. readings at codes 0 and 255

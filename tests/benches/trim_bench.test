@@ -97,9 +97,9 @@ proc box_of_line {slope code zero} {
 }
 
 # KNOWN ZEROS
-# The sweep's Vmax and Vmin reach the script as ngspice's six-digit $& values, in 10 uV steps near 1 V,
-# so the box TC is good to about 0.06 ppm/C.  The tolerance is twice that; on the lines below the
-# codes 199, 200 and 201 give box TCs at least 0.3 ppm/C apart.
+# The tolerance of 0.12 ppm/C suits six-digit readings (10 uV steps near 1 V); the script now reads
+# twelve, which the resolution test holds to 0.002.  On the lines below the codes 199, 200 and 201
+# give box TCs at least 0.3 ppm/C apart.
 test trim-bench-zero-100 {zero at code 100, bowed up: code 100, box TC of the bow alone} -body {
     lassign [trim_figures bgr.spice "zero=100 curv=-1e-7"] status code box
     list $status $code [near $box [box_of_bow -1e-7] 0.12]
