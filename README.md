@@ -48,7 +48,10 @@ and samples of the row. Both configurations gave **SIGNOFF PASS** in that run: e
 lock is met and the planted faults are caught. The stretch row noise_stretch is missed and gates
 nothing; the budgets left on `signoff/pending` are not rows. The release run (`signoff run signoff/bandgap.toml --release`,
 then the same for `signoff/bgr_core.toml`, at commit d5f354b, whose codes bench is faster, 12 minutes
-in all) gave **SIGNOFF PASS** for both, with the same figures.
+in all) gave **SIGNOFF PASS** for both, with the same figures. CI (`bash .ci/run` in a clean clone of commit 4f49064,
+with an empty HOME) passed in 12 minutes on 8 cores: tests 238 passed, SIGNOFF PASS for both
+configurations, the same figures again (without ../shared beside the clone, the lock check is not
+applicable there).
 
 | row | limit | worst (where) | state |
 |---|---|---|---|

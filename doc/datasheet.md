@@ -60,7 +60,8 @@ Unless stated otherwise the figures come from **the run of commit ae290d3**: `si
 corners tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V,
 125 °C, low R and C), with 30 fixed-seed mismatch samples at tt where a row asks for them. The core
 is the **extracted layout** (capacitance only) and the bias, PTAT and CTAT blocks are **schematic**
-in every figure of this table except the model rows. Minimum and maximum are over the corners,
+in every figure of this table except the model rows. The release run at d5f354b and CI in a clean clone of
+4f49064 gave the same figures. Minimum and maximum are over the corners,
 the temperatures and codes that each row names, and the samples; typical is tt.
 
 | parameter | conditions | min | typ | max | unit | source |
