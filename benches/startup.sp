@@ -22,6 +22,8 @@ let errb = abs(v(xdut.xbias.nrb) - $bf)/$bf
 let n = length(err)
 let eend = 100*err[n-1]
 echo "end_err_pct = $&eend"
+let vpeak = vecmax(v(vref))
+echo "vref_peak_v = $&vpeak"
 
 * settling: from the end of the ramp until Vref stays within 1 %; a run that ends outside the
 * band prints its length after the ramp, a lower bound

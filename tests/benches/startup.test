@@ -14,12 +14,12 @@ source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 set startupCases {tests/cases/startup/ramps.sp tests/cases/startup/known_startup.sp}
 
-# The bench on the known waves: {vref_dc_v end_err_pct t_settle_us t_bias_us errors}; a figure not
-# printed reads "none".
+# The bench on the known waves: {vref_dc_v end_err_pct t_settle_us t_bias_us errors vref_peak_v}; a
+# figure not printed reads "none".
 proc startup {params {dut tests/cases/startup/dut.sp}} {
     set r [run_control startup [list {*}$::startupCases $dut] $params]
     set out {}
-    foreach k {vref_dc_v end_err_pct t_settle_us t_bias_us errors} {
+    foreach k {vref_dc_v end_err_pct t_settle_us t_bias_us errors vref_peak_v} {
         lappend out [expr {[dict exists $r $k] ? [dict get $r $k] : "none"}]
     }
     return $out
@@ -55,6 +55,22 @@ test startup-relative {a 1.2 V point, ending 0.5 % high: errors relative to it, 
     lassign [startup "vf=1.2 vb=1.206 vc=1.206"] dc end ts tb err
     list [near $dc 1.2 1e-6] [near $end 0.5 0.001] [near $ts [expr {50.0*1.188/1.206}] 0.05] $err
 } -result {1 1 1 0}
+
+# PEAK
+test startup-peak {a line to 1 V peaks at 1 V} -body {
+    lassign [startup ""] dc end ts tb err peak
+    list [near $peak 1.0 1e-6] $err
+} -result {1 0}
+
+test startup-peak-overshoot {a 5 % overshoot peaks at 1.05 V although the run ends at 1 V} -body {
+    lassign [startup "ta=20u va=1.05 tb=70u vb=1 tc=80u vc=1"] dc end ts tb err peak
+    list [near $peak 1.05 1e-6] $err
+} -result {1 0}
+
+test startup-peak-absolute {the peak is a voltage, not relative to a 1.2 V point} -body {
+    lassign [startup "vf=1.2 vb=1.206 vc=1.206"] dc end ts tb err peak
+    list [near $peak 1.206 1e-6] $err
+} -result {1 0}
 
 # BIAS (R_B voltage: 0 V until 10 us, then to bf = 0.3 V at 30 us, within 10 % from 28 us; start-up
 # gate: 1.5 V from 5 to 15 us, falling to 0 V at 20 us, through 0.2 V at 19.33 us)

@@ -111,3 +111,20 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     which slowed each analysis, and each cold operating point first tried plain Newton before gmin
     stepping. Fix: the bench saves only vref and vdd, destroys each code's plots, and uses KLU
     without the plain Newton try: 3.5 minutes at tt, the same TC steps.
+23. **A supply dip left the reference dead (BO1).** The new dips bench (extracted core, the other
+    blocks as schematics), run before any change, printed 150 µs (the run's length after the
+    supply's return) with Vref 86 to 100 % below its operating point at the end: at ss_cold, −40 °C
+    after dips to 0, 0.4 and 0.8 V, and at tt and ff_hot, 125 °C after a dip to 0.4 V. Cause: during
+    the dip the NMOS cascode gate vcn collapsed and isolated vbn, which kept about 0.48 V, and the
+    bias start-up's detector was a gate on vbn, so su stayed low while the β multiplier carried
+    nothing. Fix: the detector also needs a copy of I_B to flow (msen, msenc into the diode msd,
+    mirrored by mdsn in series with mdet). Worst recovery over the four levels is now 60.7 µs
+    (ss_cold, 125 °C, dip to 0 V).
+24. **A current-only bias detector released too early on the ramp.** The first fix put the detector
+    on the mirrored copy alone. On the startup bench at ss_cold, startup_bias went from 6.3 to 61.8 µs,
+    startup to 98.2 µs, and startup_mismatch to 213 µs (17 of 30 samples over 100 µs); at tt the
+    worst sample took 121.8 µs. Cause: the start-up's own pull on vbp flows through mp1 and so into
+    the copy, and the detector released while vcn was still at 0.46 to 0.55 V; the loop then hung
+    half on for about 60 µs. Fix: mdet on vbn stays, in series with the copy's mirror, so the start-up
+    releases only when vbn is up and a current flows (startup_bias 6.5 µs, startup_mismatch 62.4 µs at
+    ss_cold).
