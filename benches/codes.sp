@@ -1,7 +1,7 @@
 * codes: end-point TC at every code, its largest step and its smallest step along the code
 .include spice/bgr.spice
 vdd vdd 0 {vdd}
-xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
+xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgr
 cload vref 0 10p
 * the pins: plain sources behind 1 kOhm, changed with alter (a static bench)
 rt0 t0 p0 1k

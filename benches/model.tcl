@@ -92,7 +92,7 @@ evc vcx 0 vb 0 1
 vmc vcx vc 0
 vref vref 0 1
 vddb vddb 0 {vddm}
-xbias vddb 0 vbpb vbnb vbcb bgr_bias
+xbias vddb 0 vbpb vbnb vbcb 0 sleepb runb bgr_bias
 }
     set ctl ""
     foreach code {0 1 2 4 8 16 32 64 128} {
@@ -187,8 +187,8 @@ xbias vddb 0 vbpb vbnb vbcb bgr_bias
 proc ptat_copies {name temps op {dv 0}} {
     global dir
     set circuit {
-xbias vdd 0 vbp vbn vbc bgr_bias
-xptat vdd 0 vbc ao va vb vref bgr_ptat
+xbias vdd 0 vbp vbn vbc 0 sleep run bgr_bias
+xptat vdd 0 vbc ao va vb vref sleep run bgr_ptat
 vao ao 0 0.4
 vva va 0 0.7
 vvb vb 0 0.7
@@ -252,8 +252,8 @@ vvr vref 0 1
 # copy as in the reference.  Returns records {code temp I_C I_3 I_ref V_C V_B I_dd}.
 proc ctat_copies {name temps ops codes {dv 0}} {
     set circuit {
-xbias vdd 0 vbp vbn vbc bgr_bias
-xctat vdd 0 vbp vbc vb vc vcd e3c vrc bgr_ctat
+xbias vdd 0 vbp vbn vbc 0 sleep run bgr_bias
+xctat vdd 0 vbp vbc vb vc vcd e3c vrc sleep run bgr_ctat
 vmc vcd vc 0
 vm3 e3c e3 0
 vmr vrc vref 0
@@ -290,7 +290,7 @@ vvr vref 0 1
 proc amplifier {name temps op ptat {dv 0}} {
     global dir
     set circuit {
-xbias vdd 0 vbp vbn vbc bgr_bias
+xbias vdd 0 vbp vbn vbc 0 sleep run bgr_bias
 xdut vdd 0 vbp ao va vb e3 0 0 t0 t1 t2 t3 t4 t5 t6 t7 bgr_core
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
 vao ao 0 0.4
@@ -500,7 +500,7 @@ foreach code {0 128 255} {
 }
 simulate transistors "
 .include $root/spice/bgr.spice
-xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
+xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgr
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
 cload vref 0 10p
 " [string map {SIDE transistors} $sweep]

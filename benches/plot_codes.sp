@@ -2,7 +2,7 @@
 .include spice/bgr.spice
 .param part=0
 vdd vdd 0 {vdd}
-xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
+xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgr
 cload vref 0 10p
 vpart npart 0 {part}
 * the pins: plain sources behind 1 kOhm, changed with alter (a static bench)

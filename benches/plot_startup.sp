@@ -3,7 +3,7 @@
 .include benches/trim_drv.inc
 * the source's DC value gives the running operating point; the PWL ramps it from 0 V
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
+xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgr
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
 cload vref 0 10p
 .control

@@ -3,7 +3,7 @@
 .include benches/trim_drv.inc
 .param plotcode=128
 vdd vdd 0 {vdd}
-xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
+xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgr
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code={plotcode}
 cload vref 0 10p
 * a lone source that carries the code into .control, so the log names the code it ran

@@ -2,10 +2,10 @@
 .include spice/bgr.spice
 .include benches/trim_drv.inc
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn vbc bgr_bias
+xbias vdd 0 vbp vbn vbc 0 sleep run bgr_bias
 xcore vdd 0 vbp aoa va vb e3 vc vref t0 t1 t2 t3 t4 t5 t6 t7 bgr_core
-xptat vdd 0 vbc aob va vb vref bgr_ptat
-xctat vdd 0 vbp vbc vb vc vcd e3 vref bgr_ctat
+xptat vdd 0 vbc aob va vb vref sleep run bgr_ptat
+xctat vdd 0 vbp vbc vb vc vcd e3 vref sleep run bgr_ctat
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
 cload vref 0 10p
 * Probes that keep the DC point: the PTAT loop is broken at ao, between the amplifier's output (aoa)

@@ -22,7 +22,7 @@ proc simulate {name control} {
     puts $f ".include $root/spice/bgr.spice"
     puts $f ".include $root/benches/trim_drv.inc"
     puts $f "vdd vdd 0 {vdd}"
-    puts $f "xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr"
+    puts $f "xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgr"
     puts $f "xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=0"
     puts $f "cload vref 0 10p"
     puts $f ".control"

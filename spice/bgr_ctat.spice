@@ -1,4 +1,4 @@
-.subckt bgr_ctat vdd vss vbp vbc vb vcs vcd e3 vref kc=2.187 w3=1.4 wt=1 rsc=117000
+.subckt bgr_ctat vdd vss vbp vbc vb vcs vcd e3 vref sleep run kc=2.187 w3=1.4 wt=1 rsc=117000
 * V_EB2 is forced across R3 + R4 (I_C at vcd) by a five-transistor OTA; vcs and vcd meet at vc in
 * bgr, so a bench can break the loop between them.  The loop gain is about
 * gm_ota*Gm2*(R3 + R4)/(s*C_CT), UGF near 27 kHz (stab, tt), below the vc pole (about 1 MOhm with
@@ -50,10 +50,17 @@ xmrc vref vbc dr vdd sky130_fd_pr__pfet_01v8_lvt w=88.8 l=4 ad=25.75 as=25.75 pd
 * into oc; mdet releases it once vcs (V_EB2 when running, >= 0.45 V at 125 C) conducts.
 xmpre npc vbp vdd vdd sky130_fd_pr__pfet_01v8 w={16*wt} l=4 ad={4.64*wt} as={4.64*wt} pd={32*wt+0.58} ps={32*wt+0.58}
 xmsw npc swc oc vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpu1 sw1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpu1 sw1 sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpu2 sw2 vss sw1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpu3 swc vss sw2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmdet swc vcs vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* POWER-DOWN
+* gc to vdd, oc to vss, swc held low (msw off).  e3 to vss, long L: its leakage is taken from Q3's
+* copy (about 28 nA) while running
+xmoffg gc run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmoffo oc sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmoffsw swc sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmoffe e3 sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * estimated wire loads (schematic only)
 cw_oc oc vss 30f
 cw_gc gc vss 50f

@@ -1,4 +1,4 @@
-.subckt bgr_ptat vdd vss vbc ao va vb vref kp=0.9725 rz=200000
+.subckt bgr_ptat vdd vss vbc ao va vb vref sleep run kp=0.9725 rz=200000
 * COMPENSATION
 * C_C from ao to vss is the dominant pole; no capacitor spans the non-inverting CS-diode-copy path.
 * 12 pF puts the loop's UGF near 40 kHz at tt, below the pair 1 input poles of the 4160 um^2
@@ -39,8 +39,8 @@ xmpc vref vbc dp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=1
 * mst sinks a current from gp and every copy conducts; mdet releases it once Q2 conducts.  Meanwhile
 * mtie holds ao at the level of mrep, a 2/5 replica of the second stage, so C_C is pre-charged:
 * slewing it at the amplifier's 0.2 uA made Vref take 74 us at -40 C.
-* mpu: weak always-on pull-up (three 0.42/20 in series, tens of nA)
-xmpu1 su1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* mpu: weak pull-up (three 0.42/20 in series, tens of nA), on except in power-down
+xmpu1 su1 sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpu2 su2 vss su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpu3 su vss su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * mdet: wide (8/1) so that V_EB2 at 125 C still sinks far more than the pull-up gives
@@ -50,6 +50,20 @@ xmst gp su nrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 p
 xmrep nrep nrep nrr vss sky130_fd_pr__nfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xrrep nrr vss vss sky130_fd_pr__res_high_po w=0.69 l=249.4
 xmtie ao su nrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* POWER-DOWN
+* gp to vdd, ao to vss, su held low (mst and mtie off).  vb, va and vref go to vss as well, so the
+* core wakes from 0 V: a vb left charged would keep mdet on and the pre-charge of ao off, a high va
+* would pull ao down against it, and without these pulls the amplifier's falling tails took vb, va
+* and e3 to -0.5 V (wake, tt, -40 C).
+xmoffg gp run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmoffa ao sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmoffsu su sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long L: their off-leakage is taken from va, vb (Q2's current) and vref while running, 14 pA at
+* ff, 125 C for vref (5 uV across R2)
+xmoffva va sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmoffvb vb sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmoffr vref sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads (schematic only)
 cw_gp gp vss 50f

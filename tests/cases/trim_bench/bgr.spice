@@ -1,4 +1,4 @@
-.subckt bgr vdd vss vref t0 t1 t2 t3 t4 t5 t6 t7
+.subckt bgr vdd vss vref t0 t1 t2 t3 t4 t5 t6 t7 pd
 * the code on the pins, read with 1 GOhm loads
 rl0 t0 vss 1g
 rl1 t1 vss 1g

@@ -1,4 +1,4 @@
-.subckt bgr vdd vss vref t0 t1 t2 t3 t4 t5 t6 t7
+.subckt bgr vdd vss vref t0 t1 t2 t3 t4 t5 t6 t7 pd
 * 1 V up to 100 C; above, a current 1 + V^2 out of vref that nothing can balance, so the operating
 * point at 125 C fails and its reading is missing
 bref vref vss i = (temper > 100) ? 1 + v(vref)*v(vref) : v(vref) - 1

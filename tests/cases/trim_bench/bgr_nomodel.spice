@@ -1,4 +1,4 @@
-.subckt bgr vdd vss vref t0 t1 t2 t3 t4 t5 t6 t7
+.subckt bgr vdd vss vref t0 t1 t2 t3 t4 t5 t6 t7 pd
 * a device whose model is defined nowhere, so ngspice fails on the netlist
 d1 vref vss nomodel
 rref vref vss 1meg

@@ -111,3 +111,27 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     which slowed each analysis, and each cold operating point first tried plain Newton before gmin
     stepping. Fix: the bench saves only vref and vdd, destroys each code's plots, and uses KLU
     without the plain Newton try: 3.5 minutes at tt, the same TC steps.
+30. **The wake bench's su time read 200 µs everywhere.** The first wake runs (tt and ss_cold,
+    −40 °C) printed t_wake_su_us = 200 while Vref came back in 59 to 64 µs. Cause: in ngspice's
+    control language a `>` on a `let` line redirects the output, so `let after = time > tfall`
+    wrote a file named tfall into the run folder and set the mask to the time vector itself. Fix:
+    the comparison is written `gt`; su now rises 0.2 to 0.5 µs after pd falls at every corner.
+31. **Vref in power-down read −0.9 mV at ff, −40 °C.** wake at ff_hot, −40 °C printed
+    vref_sleep_mv = −0.91 after 5 µs and −0.93 after 1 ms, while an operating point with pd high gives
+    0.09 µV there. Cause: the bench read Vref at the end of pd's falling edge, which couples into
+    vref; 0.1 µs earlier it reads 0.000 V. Fix: Vref in power-down is read as pd starts to fall
+    (0.02 mV in the same run).
+32. **The leakage tests read no shift.** The first pd.test runs printed 0 µV for every Vref shift.
+    Cause: the stand-in devices were level 1, and ngspice's level-1 MOS does not scale its junction
+    gmin current by the multiplier m (a one-device deck kept 100 pA after m was set to 1e-9), while
+    BSIM4 scales every current. Fix: the stand-ins are BSIM4 without junction saturation current,
+    as the kit's devices are BSIM4.
+33. **Power-down without pulls on va, vb and e3 drove them to −0.5 V.** With only gp, gc, ao, oc
+    and vref switched (wake at tt, −40 °C, pd high for 1 ms, the pulls on va, vb and e3 left out),
+    vb, va and e3 fell to −0.50 V within 50 µs of pd rising and stayed there until wake-up. The
+    stored 0.65 V on vb expected for this case did not appear. Cause: the amplifier's tails fall
+    from 1.35 V to 0 V when vbp goes to vdd, and the input pairs' gate capacitance carries their
+    gates down with them, so the core woke from −0.5 V (61 µs, which still met the row). Fix: the
+    planned 0.42/4 pulls on va, vb and e3. With them vb stayed above −0.19 V at ss_cold and above
+    −0.02 V at ff_hot (−40 °C, through power-down and wake-up), and the wake-up took 59 µs after 5 µs and
+    54 µs after 1 ms in power-down (tt, −40 °C).
