@@ -1,9 +1,9 @@
 # pd.test -- tests of the power-down measurements in benches/pd.sp.
 #
 # The bench's .control section, as committed, runs in ngspice (deck.tcl) on a stand-in macro
-# (tests/cases/pd) with the bench's node and device names.  Its supply current and Vref in
-# power-down are parameters, and its off devices leak only gmin times their drain voltage, so every
-# Vref shift is written here from the circuit's equations.
+# (tests/cases/pd, on the stand-in devices of nfet.sp and pfet.sp) with the bench's node and device
+# names.  Its supply current and Vref in power-down are parameters, and its off devices leak only
+# gmin times their drain voltage, so every Vref shift is written here from the circuit's equations.
 
 package require Tcl 8.6
 package require tcltest 2.5
@@ -12,7 +12,7 @@ configure {*}$argv
 
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
-set pdCases {tests/cases/pd/devices.sp tests/cases/pd/leaks.sp tests/cases/pd/known_pd.sp}
+set pdCases {tests/cases/pd/nfet.sp tests/cases/pd/pfet.sp tests/cases/pd/leaks.sp tests/cases/pd/known_pd.sp}
 
 # Every value printed under NAME, in order (the bench prints its shifts at -40 and at 125 C).
 proc printed {name} {
@@ -134,7 +134,7 @@ test pd-no-device {a stand-in without the vref pull-down: no shift without an er
     puts $f $text
     close $f
 } -body {
-    lassign [pd "" [list tests/cases/pd/devices.sp [file join $dir leaks_nor.sp] tests/cases/pd/known_pd.sp]] i v sr sa tc err
+    lassign [pd "" [list tests/cases/pd/nfet.sp tests/cases/pd/pfet.sp [file join $dir leaks_nor.sp] tests/cases/pd/known_pd.sp]] i v sr sa tc err
     list [expr {$err > 0}]
 } -result {1}
 

@@ -1,4 +1,4 @@
-* known_pd: a stand-in macro (leaks.sp on the devices of devices.sp) for tests/benches/pd.test.
+* known_pd: a stand-in macro (leaks.sp on nfet.sp and pfet.sp) for tests/benches/pd.test.
 * In power-down it draws ipd and holds vref at vpd; running, vref = R2*(iref + ge*v(e3) + gg*v(gp)),
 * and every off device leaks gmin times its drain voltage (100 pA a volt), so each Vref shift
 * follows from the parameters.
