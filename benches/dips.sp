@@ -4,7 +4,7 @@
 .param vdip=0
 * from the running point: vdd falls at 10 us in 1 us, stays at vdip for 20 us and is back at 32 us
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 11u {vdip} 31u {vdip} 32u {vdd})
-xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgr
+xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgr
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
 cload vref 0 10p
 .control
