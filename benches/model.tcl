@@ -481,6 +481,35 @@ set vlo [dict get [fit::solve $params 27 128 $vdd] vref]
 set vhi [dict get [fit::solve $hi 27 128 $vdd] vref]
 dict set params psrr [expr {($vhi - $vlo) / (0.1 * $vlo)}]
 
+# POWER-DOWN
+# The whole reference with pd high, from a transient (an operating point with every device off can
+# fail and silently turn into a transient one): the supply current at the end is leakage, fitted as
+# ipdf + ipd0*exp(ipdt*dT) through -40, 27 and 125 C, with the floor ipdf taken at -40 C, where the
+# exponential part is a few per cent of it.
+set pdtemps {-40 27 125}
+set ctl ""
+foreach t $pdtemps {
+    append ctl "set temp=$t\ntran 0.5u 200u uic\nmeas tran ipd avg i(vdd) from=180u to=200u\n"
+    append ctl "meas tran vpd avg v(vref) from=180u to=200u\necho \"pd $t \$&ipd \$&vpd\"\n"
+}
+set out [simulate pd_transistors "
+.include $root/spice/bgr.spice
+xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 vdd bgr
+xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
+cload vref 0 10p
+" $ctl]
+foreach rec [records $out pd 0 [llength $pdtemps]] {
+    lassign $rec t i v
+    set ipd($t) [expr {-$i}]
+    set vpd($t) $v
+}
+if {!($ipd(-40) > 0 && $ipd(27) > $ipd(-40) && $ipd(125) > $ipd(27))} {
+    fail "power-down current $ipd(-40), $ipd(27), $ipd(125) A at -40, 27, 125 C: no leakage that grows with temperature"
+}
+dict set params ipdf $ipd(-40)
+dict set params ipd0 [expr {$ipd(27) - $ipd(-40)}]
+dict set params ipdt [expr {log(($ipd(125) - $ipd(-40)) / ($ipd(27) - $ipd(-40))) / 98.0}]
+
 # THE MODEL AGAINST THE TRANSISTORS
 # Vref from -40 to 125 C in 5 C steps at codes 0, 128 and 255, 10 pF on vref, once with the
 # compiled model and once with the whole reference (the extracted core and the schematic blocks).
@@ -506,7 +535,7 @@ cload vref 0 10p
 " [string map {SIDE transistors} $sweep]
 simulate model "
 $card
-nmodel vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgrm
+nmodel vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgrm
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
 cload vref 0 10p
 " "pre_osdi $osdi\n[string map {SIDE model} $sweep]"
@@ -533,12 +562,39 @@ foreach code {0 128 255} {
     }
 }
 
+# the model in power-down against the transistors' leakage and Vref at the three temperatures
+set ctl ""
+foreach t $pdtemps {
+    append ctl "set temp=$t\nop\nlet ipm = i(vdd)\nlet vpm = v(vref)\necho \"pd $t \$&ipm \$&vpm\"\n"
+}
+set out [simulate pd_model "
+$card
+nmodel vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 vdd bgrm
+xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
+cload vref 0 10p
+" "pre_osdi $osdi\n$ctl"]
+set pd_err 0.0
+set pd_vref 0.0
+foreach rec [records $out pd 0 [llength $pdtemps]] {
+    lassign $rec t i v
+    set e [expr {100.0 * (-$i - $ipd($t)) / $ipd($t)}]
+    if {abs($e) > abs($pd_err)} {
+        set pd_err $e
+    }
+    set d [expr {1000.0 * abs($v - $vpd($t))}]
+    if {$d > $pd_vref} {
+        set pd_vref $d
+    }
+}
+
 # FIGURES
 puts "err_max_mv = $worst"
 foreach code {0 128 255} {
     puts "err_code${code}_mv = $err($code)"
 }
 puts "weight_err_lsb = [dict get $params weight_err]"
+puts "pd_idd_err_pct = $pd_err"
+puts "pd_vref_err_mv = $pd_vref"
 puts "r_lsb_ohm = [dict get $params lsb]"
 foreach {key value} $params {
     if {$key in {weight_err lsb}} continue

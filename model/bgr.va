@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module bgr_model(vdd, vss, vref, t0, t1, t2, t3, t4, t5, t6, t7);
-    inout vdd, vss, vref, t0, t1, t2, t3, t4, t5, t6, t7;
-    electrical vdd, vss, vref, t0, t1, t2, t3, t4, t5, t6, t7;
+module bgr_model(vdd, vss, vref, t0, t1, t2, t3, t4, t5, t6, t7, pd);
+    inout vdd, vss, vref, t0, t1, t2, t3, t4, t5, t6, t7, pd;
+    electrical vdd, vss, vref, t0, t1, t2, t3, t4, t5, t6, t7, pd;
 
     // RESISTORS: c0 + c1*dT + c2*dT^2, dT from 27 C; R3 + R4(code) = r34(T) + sum of the bits' weights
     parameter real r10 = 80e3;
@@ -96,6 +96,12 @@ module bgr_model(vdd, vss, vref, t0, t1, t2, t3, t4, t5, t6, t7);
     parameter real idd2 = 0.0;
     parameter real von = 1.3;
 
+    // POWER-DOWN: with pd above vdd/2 the copies are off, vref sits on R2 at 0 V and the supply
+    // carries only leakage, a floor plus a part that grows exponentially with temperature
+    parameter real ipdf = 0.1e-9;
+    parameter real ipd0 = 0.1e-9;
+    parameter real ipdt = 0.05;
+
     real dt, supply, half, r1, r2, r34, wsum, wt;
     real kab, kp, kpv, kcv, kc, kq3, vos, kamp, vosc, nq1, nq2, nq3;
     real ia, ib, ic, i3, e1, vb, e3, va, vc, dic, iout, idd, on;
@@ -170,6 +176,10 @@ module bgr_model(vdd, vss, vref, t0, t1, t2, t3, t4, t5, t6, t7);
         iout = on * ((kp + kpv * (V(vref, vss) - 1.0)) * ia + (kc + kcv * (V(vref, vss) - 1.0)) * ic)
                * (1.0 + psrr * (supply - vdd0));
         idd = on * (idd0 + idd1 * dt + idd2 * dt * dt);
+        if (V(pd, vss) > half) begin
+            iout = 0.0;
+            idd = ipdf + ipd0 * exp(ipdt * dt);
+        end
         I(vref, vss) <+ V(vref, vss) / r2;
         I(vdd, vref) <+ iout;
         I(vdd, vss) <+ idd - iout;

@@ -47,7 +47,7 @@ proc model_sweep {corner card} {
         puts $f "vp$i t$i 0 0"
     }
     puts $f "vdd vdd 0 [dict get {tt 1.8 ss_cold 1.71 ff_hot 1.98} $corner]"
-    puts $f "nmodel vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgrm"
+    puts $f "nmodel vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgrm"
     puts $f "cload vref 0 10p"
     puts $f ".control"
     puts $f "pre_osdi [file normalize $osdi]"

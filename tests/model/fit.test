@@ -263,7 +263,7 @@ test va-equals-tcl {model/bgr.va gives fit::solve's Vref} -setup {
             puts $f "vt$i t$i 0 [expr {($code >> $i) & 1 ? 1.8 : 0}]"
         }
         puts $f "vdd vdd 0 1.8"
-        puts $f "nmodel vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 bgrm"
+        puts $f "nmodel vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgrm"
         puts $f ".control\npre_osdi $osdi\nset numdgt=12"
         foreach t {-40 27 125} {
             puts $f "set temp=$t\nop\nprint v(vref)"
@@ -281,5 +281,37 @@ test va-equals-tcl {model/bgr.va gives fit::solve's Vref} -setup {
     }
     return $checks
 } -result {1 1 1 1 1 1 1 1 1}
+
+test va-power-down {with pd above vdd/2 the model gives 0 V on vref and draws ipdf + ipd0*exp(ipdt*dT)} -setup {
+    set work [makeDirectory vapd]
+    set osdi [file join $work bgr.osdi]
+} -body {
+    if {[catch {exec openvaf [file join $root model bgr.va] -o $osdi} err] && ![file exists $osdi]} {
+        error "openvaf: $err"
+    }
+    set deck [file join $work pd.sp]
+    set f [open $deck w]
+    puts $f "* model in power-down"
+    puts $f ".model bgrm bgr_model ipdf=1e-10 ipd0=3e-10 ipdt=0.04"
+    puts $f "vdd vdd 0 1.8\nvpd pd 0 0.95"
+    puts $f "nmodel vdd 0 vref 0 0 0 0 0 0 0 vdd pd bgrm"
+    puts $f ".control\npre_osdi $osdi\nset numdgt=12"
+    foreach t {-40 27 125} {
+        puts $f "set temp=$t\nop\nprint v(vref) i(vdd)"
+    }
+    puts $f ".endc\n.end"
+    close $f
+    set out [exec ngspice -b $deck 2>@1]
+    set got [regexp -all -inline -line {^(?:v\(vref\)|i\(vdd\)) = (\S+)$} $out]
+    if {[llength $got] != 12} {
+        error "ngspice: $out"
+    }
+    set checks {}
+    foreach t {-40 27 125} {- v - i} $got {
+        set ipd [expr {1e-10 + 3e-10 * exp(0.04 * ($t - 27))}]
+        lappend checks [near $v 0 1e-9] [near [expr {-$i}] $ipd [expr {1e-6 * $ipd}]]
+    }
+    return $checks
+} -result {1 1 1 1 1 1}
 
 cleanupTests
