@@ -49,7 +49,7 @@ proc spread {dir} {
     set log [file join $dir sim.log]
     # signoff sim exits non-zero on a missed row, which is the usual case here: the values table
     # it writes is what counts, and a run that wrote none fails below
-    catch {exec signoff sim signoff/bandgap.toml mc --corner tt --samples $samples --schematic >& $log}
+    catch {exec signoff sim signoff/bandgap.toml mc --corner tt --samples $samples --schematic -j 2 >& $log}
     if {![file exists [file join $dir build signoff bandgap.sim.mc spec values.csv]]} {
         error "signoff sim wrote no values table in $dir (see $log)"
     }

@@ -95,3 +95,28 @@ proc startup_figure {text corner temp figure} {
     }
     return "no run"
 }
+
+# read_noise_summary TEXT: {total pnp_share} from what scripts/noise_breakdown.tcl printed: the
+# output noise in uV rms and the pnp array's share of the devices' power in %.  An error unless both
+# are there.
+proc read_noise_summary {text} {
+    if {![regexp -line {^total ([-0-9.eE+]+) uV rms} $text - total]} {
+        error "no total in the noise breakdown: [string range $text 0 200]"
+    }
+    if {![regexp -line {^\| xcore\.xpnp \| [-0-9.eE+]+ \| ([-0-9.eE+]+) %} $text - share]} {
+        error "no pnp array in the noise breakdown: [string range $text 0 200]"
+    }
+    list $total $share
+}
+
+# read_mc_summary TEXT: {all pnp} from what scripts/mc_breakdown.tcl printed with the groups
+# {pnp {bgr_pnp *}}: sigma/mean in % with every device's mismatch and with the pnp array's alone.
+proc read_mc_summary {text} {
+    foreach group {all pnp} {
+        if {![regexp -line "^$group +(\[-0-9.eE+\]+) %" $text - value]} {
+            error "no $group spread in the mismatch breakdown: [string range $text 0 200]"
+        }
+        lappend result $value
+    }
+    return $result
+}

@@ -1,11 +1,13 @@
-.subckt bgr_amp vdd vss vbp va vb e1 e3 ao wsk1=1 wsk2=1 itail2=3 wt=1
+.subckt bgr_amp vdd vss vbp va vb e1 e3 ao wsk1=1 wsk2=1 itail2=5.5 wt=1
 * At balance gm1*(vb - va) + gm2*(e1 - e3) = 0, so I_P*R1 = dV_EB + k*(V_EB1 - V_EB3), the convex
-* T*lnT term that cancels V_EB's bow, with k = gm2/gm1 = I_T2/I_T1 = 3/13.  Both pairs run at one
+* T*lnT term that cancels V_EB's bow, with k = gm2/gm1 = I_T2/I_T1 = 5.5/13.  Both pairs run at one
 * current density (same L, widths in the ratio of the tails), so k holds at any inversion level.
+* The W0p68 pnp's NF(T) adds a bow of its own: tails of 5 and 6 units left 0.84 and 0.62 mV of bow
+* at the worst corner, 5.5 units 0.42 mV.
 * vb and e1 drive the diode side: a rise of vb raises ao, which raises the copies' current.
 * wsk1 and wsk2 narrow the output-side input of each pair (1 in the product): a schematic bench
 * uses them for an input offset of about n*V_T*ln(wsk) with no source inside the amplifier.
-* itail2 is pair 2's unit count.
+* itail2 is pair 2's size in tail units (half a unit is a width, not a device).
 * tails: 13 and itail2 copies of bgr_bias's 4/8 unit, 50 nA each
 xmt1 t1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w={26*wt} l=4 ad={7.54*wt} as={7.54*wt} pd={52*wt+0.58} ps={52*wt+0.58}
 xmt2 t2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w={2*itail2*wt} l=4 ad={0.58*itail2*wt} as={0.58*itail2*wt} pd={4*itail2*wt+0.58} ps={4*itail2*wt+0.58}
