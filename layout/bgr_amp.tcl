@@ -164,17 +164,19 @@ proc amp_draw {} {
         amp_buses $y $buses1 t1 $xrow $xend $xright
     }
 
-    # pair 2: one row of 12/20 fingers, ABBA
+    # pair 2: one row of 22/20 fingers, ABBA (88 a side, 5.5 tail units)
+    set w2 22
+    set half2 [expr {$w2 / 2.0 + 0.5}]
     set ring2 [expr {$ring1top + 2 * $well + 1.3}]
-    set yrow2 [expr {$ring2 + $ring + $gap + 6.5}]
-    set ring2top [expr {$yrow2 + 6.5 + $gap + $ring}]
-    set centres2 [amp_row pair2 $pfet 12 20 $xrow $yrow2 0 $pattern1]
+    set yrow2 [expr {$ring2 + $ring + $gap + $half2}]
+    set ring2top [expr {$yrow2 + $half2 + $gap + $ring}]
+    set centres2 [amp_row pair2 $pfet $w2 20 $xrow $yrow2 0 $pattern1]
     draw_rect nwell 0 [expr {$ring2 - $well}] $width [expr {$ring2top + $well}]
     amp_ring nsub $xleft $ring2 $xright $ring2top
     set buses2 {t2 3.5 nd 0.0 ao -3.5}
-    amp_wire_row $pfet 12 20 $yrow2 $pattern1 $centres2 {A {t2 nd e1 t} B {t2 ao e3 b}} $buses2 gates
-    amp_dummy $pfet 12 [lindex $centres2 0] $yrow2 [expr {$xleft + $ring}]
-    amp_dummy $pfet 12 [lindex $centres2 end] $yrow2 [expr {$xright - $ring}]
+    amp_wire_row $pfet $w2 20 $yrow2 $pattern1 $centres2 {A {t2 nd e1 t} B {t2 ao e3 b}} $buses2 gates
+    amp_dummy $pfet $w2 [lindex $centres2 0] $yrow2 [expr {$xleft + $ring}]
+    amp_dummy $pfet $w2 [lindex $centres2 end] $yrow2 [expr {$xright - $ring}]
     amp_buses $yrow2 $buses2 t2 $xrow $xend $xright
 
     # load: one row of 10/8 fingers, ABBAABBA
@@ -241,7 +243,7 @@ proc amp_draw {} {
     set x1 [expr {$x0 + [amp_device xmt1 $x0 $yrow4 $pfets w 13 l 4 nf 2 guard 0]}]
     set tail1 [expr {($x0 + $x1) / 2.0}]
     set x0 [expr {$x1 + 1.0}]
-    set x1 [expr {$x0 + [amp_device xmt2 $x0 $yrow4 $pfets w 6 l 4 nf 1 guard 0]}]
+    set x1 [expr {$x0 + [amp_device xmt2 $x0 $yrow4 $pfets w 11 l 4 nf 1 guard 0]}]
     set tail2 [expr {($x0 + $x1) / 2.0}]
     set ring4right [expr {$x1 + $gap + $ring}]
     set ring4top [expr {$yrow4 + 7.0 + $gap + $ring}]
@@ -270,9 +272,9 @@ proc amp_draw {} {
     set y [expr {$yrow4 + 6.5 + 0.32}]
     draw_via1 [expr {$tail1 - 2.145}] $y
     draw_via1 [expr {$tail1 + 2.145}] $y
-    draw_via1 $tail2 [expr {$yrow4 + 3.32}]
+    draw_via1 $tail2 [expr {$yrow4 + 5.82}]
     amp_hwire m2 $y [expr {$tail1 - 2.145}] $tail2 0.32
-    amp_vwire m2 $tail2 [expr {$yrow4 + 3.32}] [expr {$height - 0.16}] 0.32
+    amp_vwire m2 $tail2 [expr {$yrow4 + 5.82}] [expr {$height - 0.16}] 0.32
 
     # GATE BUSES
     # Each runs from the left edge over its contacts; the two vb buses meet on a metal3 column.

@@ -1,26 +1,36 @@
 namespace eval bgr_pnp {
-    variable pitch 6.44
-    variable unit 6.70
+    variable pitch 3.72
+    variable unit 3.98
+    variable device sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-    # Unit map, top row first: 1 = Q1 (e1), 2 = Q2 (vb), 3 = Q3 (e3), D = dummy
+    # Unit map, top row first: 1 = Q1 (e1), 2 = Q2 (vb), 3 = Q3 (e3), D = dummy.
+    # Q2 and Q3 share the array's centre as their centroid, and Q1 surrounds them.
     variable map {
-        D D D D D D D D D
-        D 1 1 1 D 1 1 1 D
-        D 1 1 1 2 1 1 1 D
-        D 1 1 1 3 1 1 1 D
-        D 1 1 1 D 1 1 1 D
-        D D D D D D D D D
+        D D D D D D D D D D D D D D D
+        D 1 1 1 1 1 1 1 1 1 1 1 1 1 D
+        D 1 1 1 1 1 1 1 1 1 1 1 1 1 D
+        D 1 1 1 1 1 1 3 1 1 1 1 1 1 D
+        D 1 1 1 1 1 2 3 2 1 1 1 1 1 D
+        D 1 1 1 1 1 2 3 2 1 1 1 1 1 D
+        D 1 1 1 1 1 1 3 1 1 1 1 1 1 D
+        D 1 1 1 1 1 1 1 1 1 1 1 1 1 D
+        D 1 1 1 1 1 1 1 1 1 1 1 1 1 D
+        D D D D D D D D D D D D D D D
     }
-    variable columns 9
-    variable rows 6
+    variable columns 15
+    variable rows 10
 
-    # Emitter tracks in metal2: row, then net, bottom and top within the unit
-    variable tracks {
-        1 {e1 2.85 3.85}
-        2 {e1 3.80 4.70  e3 2.00 2.90}
-        3 {e1 2.00 2.90  vb 3.80 4.70}
-        4 {e1 2.85 3.85}
-    }
+    # Emitter pad (metal1) of a unit, from its corner
+    variable pad {1.575 2.405}
+    variable centre 1.99
+
+    # e1 runs in metal2 through the pads of each row.  vb and e3 leave their pads by metal1 stubs
+    # to metal2 tracks in the channel above the row (offset from the row's bottom), and each net's
+    # tracks meet on a metal1 column in the gap left of the given column.  A net's port is the
+    # track of the given row, drawn on to the right edge.
+    variable channel {vb 3.00 e3 3.70}
+    variable join {vb 9 e3 10}
+    variable port_row {e1 8 vb 4 e3 5}
 
     proc area {x0 y0 x1 y1} {
         box values {*}[lmap value [list $x0 $y0 $x1 $y1] {format %.3fum $value}]
@@ -31,9 +41,11 @@ namespace eval bgr_pnp {
         paint $layer
     }
 
-    # Cuts kept 0.1 um inside the metal they join
-    proc via {x0 y0 x1 y1} {
-        rect via1 [expr {$x0 + 0.10}] [expr {$y0 + 0.10}] [expr {$x1 - 0.10}] [expr {$y1 - 0.10}]
+    # via1 between a metal1 and a metal2 crossing, centred on (x, y)
+    proc via {x y} {
+        rect m1 [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] [expr {$y + 0.20}]
+        rect m2 [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] [expr {$y + 0.20}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 
     # Band around the array between two offsets from its outline, inward positive
@@ -51,12 +63,23 @@ namespace eval bgr_pnp {
         return [lindex $map [expr {($rows - 1 - $row) * $columns + $column}]]
     }
 
+    # x of the metal1 column in the gap left of a unit column
+    proc gap {column} {
+        variable pitch
+        return [expr {$column * $pitch + 0.13}]
+    }
+
     proc draw {} {
         variable pitch
         variable unit
+        variable device
         variable columns
         variable rows
-        variable tracks
+        variable pad
+        variable centre
+        variable channel
+        variable join
+        variable port_row
 
         # A second source starts from an empty cell, since gencell cannot reuse names
         if {[cellname list exists bgr_pnp] ne "0"} {
@@ -66,71 +89,91 @@ namespace eval bgr_pnp {
         load bgr_pnp
         set width [expr {($columns - 1) * $pitch + $unit}]
         set height [expr {($rows - 1) * $pitch + $unit}]
+        lassign $pad pad0 pad1
 
         # UNITS
-        set count(1) 0
-        set count(D) 0
+        foreach type {1 2 3 D} {
+            set count($type) 0
+        }
         for {set row 0} {$row < $rows} {incr row} {
             for {set column 0} {$column < $columns} {incr column} {
                 set x [expr {$column * $pitch}]
                 set y [expr {$row * $pitch}]
                 set type [kind $column $row]
-                switch $type {
-                    1 {set name [format q1_%02d [incr count(1)]]}
-                    2 {set name q2}
-                    3 {set name q3}
-                    D {set name [format dummy_%02d [incr count(D)]]}
-                }
+                set prefix [dict get {1 q1 2 q2 3 q3 D dummy} $type]
+                set name [format %s_%02d $prefix [incr count($type)]]
                 area $x $y $x $y
-                magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $name nx 1 ny 1
+                magic::gencell sky130::$device $name nx 1 ny 1
 
                 # Base ring strapped to the collector ring on each side in li.
                 # A dummy's straps run on to its emitter.
-                set reach [expr {$type eq "D" ? 1.90 : 1.10}]
-                rect li [expr {$x + 0.50}] [expr {$y + 3.00}] [expr {$x + $reach}] [expr {$y + 3.70}]
-                rect li [expr {$x + $unit - $reach}] [expr {$y + 3.00}] [expr {$x + $unit - 0.50}] [expr {$y + 3.70}]
-                rect li [expr {$x + 3.00}] [expr {$y + 0.50}] [expr {$x + 3.70}] [expr {$y + $reach}]
-                rect li [expr {$x + 3.00}] [expr {$y + $unit - $reach}] [expr {$x + 3.70}] [expr {$y + $unit - 0.50}]
+                set reach [expr {$type eq "D" ? 1.70 : 1.10}]
+                set s0 [expr {$centre - 0.17}]
+                set s1 [expr {$centre + 0.17}]
+                rect li [expr {$x + 0.50}] [expr {$y + $s0}] [expr {$x + $reach}] [expr {$y + $s1}]
+                rect li [expr {$x + $unit - $reach}] [expr {$y + $s0}] [expr {$x + $unit - 0.50}] [expr {$y + $s1}]
+                rect li [expr {$x + $s0}] [expr {$y + 0.50}] [expr {$x + $s1}] [expr {$y + $reach}]
+                rect li [expr {$x + $s0}] [expr {$y + $unit - $reach}] [expr {$x + $s1}] [expr {$y + $unit - 0.50}]
             }
         }
 
-        # EMITTER TRACKS
-        # e1 joins run in metal1 in the gaps beside the outer active columns
-        set left0 [expr {$pitch - 0.37}]
-        set left1 [expr {$pitch + 0.63}]
-        set right0 [expr {($columns - 2) * $pitch + $left0}]
-        set right1 [expr {($columns - 2) * $pitch + $left1}]
+        # EMITTERS
+        set left [gap 1]
+        set right [gap [expr {$columns - 1}]]
         set pins [dict create]
-        dict for {row entries} $tracks {
+        set joined [dict create]
+        for {set row 1} {$row < $rows - 1} {incr row} {
             set y [expr {$row * $pitch}]
-            foreach {net bottom top} $entries {
-                set y0 [expr {$y + $bottom}]
-                set y1 [expr {$y + $top}]
-                set wanted [dict get {e1 1 vb 2 e3 3} $net]
-                if {$net eq "e1"} {
-                    rect m2 $left0 $y0 $right1 $y1
-                    via $left0 $y0 $left1 $y1
-                    via $right0 $y0 $right1 $y1
-                    if {$row == $rows - 2} {
-                        rect m2 $right1 $y0 $width $y1
-                        dict set pins e1 [list $y0 $y1]
+
+            # e1 through the pads, from the left join to the right one
+            set ye1 [expr {$y + $centre}]
+            rect m2 [expr {$left - 0.20}] [expr {$ye1 - 0.25}] [expr {$right + 0.20}] [expr {$ye1 + 0.25}]
+            via $left $ye1
+            via $right $ye1
+            if {$row == [dict get $port_row e1]} {
+                rect m2 $right [expr {$ye1 - 0.25}] $width [expr {$ye1 + 0.25}]
+                dict set pins e1 [list [expr {$ye1 - 0.25}] [expr {$ye1 + 0.25}]]
+            }
+
+            foreach net {e1 vb e3} wanted {1 2 3} {
+                set first {}
+                for {set column 1} {$column < $columns - 1} {incr column} {
+                    if {[kind $column $row] ne $wanted} continue
+                    set x [expr {$column * $pitch + $centre}]
+                    if {$net eq "e1"} {
+                        via $x $ye1
+                        continue
+                    }
+                    set yt [expr {$y + [dict get $channel $net]}]
+                    rect m1 [expr {$x - 0.20}] [expr {$y + $pad1 - 0.20}] [expr {$x + 0.20}] $yt
+                    via $x $yt
+                    if {$first eq ""} {
+                        set first $x
                     }
                 }
-                for {set column 0} {$column < $columns} {incr column} {
-                    if {[kind $column $row] ne $wanted} continue
-                    set x [expr {$column * $pitch}]
-                    if {$net ne "e1"} {
-                        rect m2 [expr {$x + 2.00}] $y0 $width $y1
-                        dict set pins $net [list $y0 $y1]
-                    }
-                    via [expr {$x + 2.00}] $y0 [expr {$x + 4.70}] $y1
+                if {$first eq ""} continue
+
+                # the track runs to its net's join, or on to the right edge for the port
+                set xj [gap [dict get $join $net]]
+                set xend [expr {$row == [dict get $port_row $net] ? $width : $xj + 0.20}]
+                rect m2 [expr {$first - 0.20}] [expr {$yt - 0.20}] $xend [expr {$yt + 0.20}]
+                via $xj $yt
+                dict lappend joined $net $yt
+                if {$row == [dict get $port_row $net]} {
+                    dict set pins $net [list [expr {$yt - 0.20}] [expr {$yt + 0.20}]]
                 }
             }
         }
-        set y0 [expr {$pitch + 2.85}]
-        set y1 [expr {($rows - 2) * $pitch + 3.85}]
-        rect m1 $left0 $y0 $left1 $y1
-        rect m1 $right0 $y0 $right1 $y1
+
+        # e1's joins run beside the outer active columns, over the collector rings
+        set y0 [expr {$pitch + $centre - 0.20}]
+        set y1 [expr {($rows - 2) * $pitch + $centre + 0.20}]
+        rect m1 [expr {$left - 0.20}] $y0 [expr {$left + 0.20}] $y1
+        rect m1 [expr {$right - 0.20}] $y0 [expr {$right + 0.20}] $y1
+        dict for {net ys} $joined {
+            set xj [gap [dict get $join $net]]
+            rect m1 [expr {$xj - 0.20}] [expr {[tcl::mathfunc::min {*}$ys] - 0.20}] [expr {$xj + 0.20}] [expr {[tcl::mathfunc::max {*}$ys] + 0.20}]
+        }
 
         # GUARD RING
         # The tap overlaps the outer units' collector rings, so the ring's li

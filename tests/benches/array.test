@@ -1,8 +1,9 @@
 # array.test -- tests of the dV_EB measurement in benches/array.sp.
 #
 # The bench's .control section, as committed, runs in ngspice (deck.tcl) on two ideal junctions of
-# known area and emission coefficient in place of the pnp array (tests/cases/array), driven as the
-# bench drives the core.  At equal currents dV_EB = nd*(kT/q)*ln(m1/m2), written here at 27 C.
+# known area and emission coefficient in place of the pnp array, and two ideal unit junctions V_T*ln 24
+# apart in place of the kit's reference pair (tests/cases/array), driven as the bench drives the core.
+# At equal currents dV_EB = nd*(kT/q)*ln(m1/m2), written here at 27 C.
 
 package require Tcl 8.6
 package require tcltest 2.5
