@@ -1,7 +1,7 @@
 # lirbandgap: targets.  signoff, ngspice and tclsh must be on PATH (see README, "Tools").
 CONFIG := signoff/bandgap.toml
 
-.PHONY: help vref test signoff bench lock clean layout model picture mc-breakdown crossings startup-need noise-breakdown startup-skew plots trim-mismatch supply-sweep model-codes
+.PHONY: help vref test signoff bench lock clean layout model picture mc-breakdown crossings startup-need noise-breakdown startup-skew plots trim-mismatch supply-sweep model-codes noise-units
 
 help:
 	@echo "make vref      the reference's main bench (Vref over temperature) at tt, on the schematic"
@@ -16,6 +16,7 @@ help:
 	@echo "make crossings      the short benches at the crossings of benches/records.toml"
 	@echo "make startup-need   start-up with each start-up circuit removed, corners and crossings"
 	@echo "make noise-breakdown  0.1-10 Hz output noise by device at tt"
+	@echo "make noise-units    noise and pnp spread of pnp array candidates, and pair 2's tail swept, schematic"
 	@echo "make startup-skew   start-up at -40 C with 3-sigma amplifier offsets towards off, schematic"
 	@echo "make plots          the datasheet's curves (doc/*.png) at tt, extracted core"
 	@echo "make trim-mismatch  the trim procedure on 30 mismatch samples at tt, extracted core"
@@ -78,6 +79,9 @@ startup-need:
 
 noise-breakdown: layout
 	tclsh scripts/noise_breakdown.tcl
+
+noise-units:
+	tclsh scripts/noise_units.tcl
 
 startup-skew:
 	for c in tt ss_cold ff_hot; do signoff sim benches/records.toml startup_skew --corner $$c --schematic --at temp=-40 | head -1; done

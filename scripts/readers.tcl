@@ -120,3 +120,13 @@ proc read_mc_summary {text} {
     }
     return $result
 }
+
+# read_vref_points TEXT: {cold mid hot}, Vref at -40, 27 and 125 C from the vref bench's ngspice
+# log, which prints vref_v at -40, 125 and 27 C in that order.  An error unless all three are there.
+proc read_vref_points {text} {
+    set values [regexp -all -inline -line {^vref_v = ([-0-9.eE+]+)$} $text]
+    if {[llength $values] != 6} {
+        error "[expr {[llength $values] / 2}] vref_v values in the vref log, not 3"
+    }
+    list [lindex $values 1] [lindex $values 5] [lindex $values 3]
+}

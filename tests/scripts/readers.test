@@ -172,4 +172,36 @@ test startup-mismatch-first {the mismatch runs' line printed first does not stan
     startup_figure $text tt -40 t_settle_us
 } -result 54.8
 
+# RECORD SUMMARIES (scripts/noise_units.tcl reads what the breakdown scripts print)
+test noise-summary {the total and the pnp array's share of the power} -body {
+    read_noise_summary [case_text noise_breakdown_out.txt]
+} -result {13.00 85.2}
+
+test noise-summary-no-pnp {no pnp block in the table: an error} -body {
+    set text [regsub -line {^\| xcore\.xpnp .*$} [case_text noise_breakdown_out.txt] {}]
+    catch {read_noise_summary $text}
+} -result 1
+
+test noise-summary-failed {a failed breakdown prints no total: an error} -body {
+    catch {read_noise_summary "noise breakdown: no build/signoff/records.sim.noise_parts/spec"}
+} -result 1
+
+test mc-summary {the spread with every device's mismatch and with the pnp array's alone} -body {
+    read_mc_summary [case_text mc_breakdown_out.txt]
+} -result {0.362 0.149}
+
+test mc-summary-rss-only {the root-sum-square line is no group: without the pnp line, an error} -body {
+    set text [regsub -line {^pnp .*$} [case_text mc_breakdown_out.txt] {}]
+    catch {read_mc_summary $text}
+} -result 1
+
+test vref-points {Vref at -40, 27 and 125 C from the log's order -40, 125, 27; vref27_v is not a fourth} -body {
+    read_vref_points [case_text vref_log.txt]
+} -result {0.99100 1.00000 1.00300}
+
+test vref-points-missing {a log that stops after two operating points: an error} -body {
+    set text [regsub -line {^vref_v = 1\.00000$} [case_text vref_log.txt] {}]
+    catch {read_vref_points $text}
+} -result 1
+
 cleanupTests
