@@ -6,19 +6,20 @@ namespace eval bgr_pnp {
     # Unit map, top row first: 1 = Q1 (e1), 2 = Q2 (vb), 3 = Q3 (e3), D = dummy.
     # Q2 and Q3 share the array's centre as their centroid, and Q1 surrounds them.
     variable map {
-        D D D D D D D D D D D D D D D
-        D 1 1 1 1 1 1 1 1 1 1 1 1 1 D
-        D 1 1 1 1 1 1 1 1 1 1 1 1 1 D
-        D 1 1 1 1 1 1 3 1 1 1 1 1 1 D
-        D 1 1 1 1 1 2 3 2 1 1 1 1 1 D
-        D 1 1 1 1 1 2 3 2 1 1 1 1 1 D
-        D 1 1 1 1 1 1 3 1 1 1 1 1 1 D
-        D 1 1 1 1 1 1 1 1 1 1 1 1 1 D
-        D 1 1 1 1 1 1 1 1 1 1 1 1 1 D
-        D D D D D D D D D D D D D D D
+        D D D D D D D D D D D D D D
+        D 1 1 1 1 1 1 1 1 1 1 1 1 D
+        D 1 1 1 1 1 1 1 1 1 1 1 1 D
+        D 1 1 1 1 1 1 1 1 1 1 1 1 D
+        D 1 1 1 1 3 2 2 3 1 1 1 1 D
+        D 1 1 1 1 3 3 3 3 1 1 1 1 D
+        D 1 1 1 1 3 2 2 3 1 1 1 1 D
+        D 1 1 1 1 1 1 1 1 1 1 1 1 D
+        D 1 1 1 1 1 1 1 1 1 1 1 1 D
+        D 1 1 1 1 1 1 1 1 1 1 1 1 D
+        D D D D D D D D D D D D D D
     }
-    variable columns 15
-    variable rows 10
+    variable columns 14
+    variable rows 11
 
     # Emitter pad (metal1) of a unit, from its corner
     variable pad {1.575 2.405}
@@ -30,7 +31,7 @@ namespace eval bgr_pnp {
     # track of the given row, drawn on to the right edge.
     variable channel {vb 3.00 e3 3.70}
     variable join {vb 9 e3 10}
-    variable port_row {e1 8 vb 4 e3 5}
+    variable port_row {e1 9 vb 4 e3 5}
 
     proc area {x0 y0 x1 y1} {
         box values {*}[lmap value [list $x0 $y0 $x1 $y1] {format %.3fum $value}]

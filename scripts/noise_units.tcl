@@ -11,11 +11,12 @@ set candidates {
     big_q3x8  W3p40L3p40  24 1 8  3
     small_2   W0p68L0p68  48 2 2  5.5
     small_4   W0p68L0p68  96 4 4  5.5
+    chosen    W0p68L0p68  96 4 8  5.5
     small_6   W0p68L0p68 144 6 4  5.5
     small_8   W0p68L0p68 192 8 4  5.5
 }
 # the chosen array, for the sweep of pair 2's tail
-set chosen {W0p68L0p68 96 4 4}
+set chosen {W0p68L0p68 96 4 8}
 set tails {3 4 5 5.5 6}
 set corners {tt ss_cold ff_hot}
 
@@ -57,11 +58,11 @@ proc candidate {dir unit q1 q2 q3 itail2 kp kc} {
 }
 
 # one bench at one corner in a copy, on the schematic; returns the printed figures
-proc bench {dir config bench corner} {
+proc bench {dir config bench corner args} {
     set cwd [pwd]
     cd $dir
     # a missed row makes signoff sim exit non-zero; its printed lines carry the figures
-    catch {exec signoff sim $config $bench --corner $corner --schematic -j 1 --out build/$bench.$corner 2>@1} text
+    catch {exec signoff sim $config $bench --corner $corner --schematic -j 1 --out build/$bench.$corner {*}$args 2>@1} text
     cd $cwd
     # a failed run prints its error where the figures stand
     if {![regexp -line "^$bench $corner\[^:\]*: (.*)\$" $text - figures] || ![regexp {^[A-Za-z0-9_]+=} $figures]} {
@@ -146,8 +147,9 @@ if {$part in {tails all}} {
         set offs {}
         set trims {}
         foreach corner $corners {
-            lappend bows [format %.2f [figure [bench $dir signoff/bandgap.toml curvature $corner] bow_mv]]
-            lappend offs [format %.2f [figure [bench $dir benches/records.toml curvature_off $corner] bow_mv]]
+            # both decks sweep temperature themselves from 27 C
+            lappend bows [format %.2f [figure [bench $dir signoff/bandgap.toml curvature $corner --at temp=27] bow_mv]]
+            lappend offs [format %.2f [figure [bench $dir benches/records.toml curvature_off $corner --at temp=27] bow_mv]]
             set text [bench $dir signoff/bandgap.toml trim $corner]
             lappend trims "[format %.2f [figure $text tc_box_ppm]] ([figure $text trim_code])"
         }

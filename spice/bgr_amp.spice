@@ -2,8 +2,7 @@
 * At balance gm1*(vb - va) + gm2*(e1 - e3) = 0, so I_P*R1 = dV_EB + k*(V_EB1 - V_EB3), the convex
 * T*lnT term that cancels V_EB's bow, with k = gm2/gm1 = I_T2/I_T1 = 5.5/13.  Both pairs run at one
 * current density (same L, widths in the ratio of the tails), so k holds at any inversion level.
-* The W0p68 pnp's NF(T) adds a bow of its own: tails of 5 and 6 units left 0.84 and 0.62 mV of bow
-* at the worst corner, 5.5 units 0.42 mV.
+* The W0p68 pnp's NF(T) adds a bow of its own, which 5.5 tail units cancel best.
 * vb and e1 drive the diode side: a rise of vb raises ao, which raises the copies' current.
 * wsk1 and wsk2 narrow the output-side input of each pair (1 in the product): a schematic bench
 * uses them for an input offset of about n*V_T*ln(wsk) with no source inside the amplifier.

@@ -1,4 +1,4 @@
-.subckt bgr_ctat vdd vss vbp vbc vb vcs vcd e3 vref kc=2.252 w3=1.4 wt=1 rsc=117000
+.subckt bgr_ctat vdd vss vbp vbc vb vcs vcd e3 vref kc=2.2488 w3=2.8 wt=1 rsc=117000
 * V_EB2 is forced across R3 + R4 (I_C at vcd) by a five-transistor OTA; vcs and vcd meet at vc in
 * bgr, so a bench can break the loop between them.  The loop gain is about
 * gm_ota*Gm2*(R3 + R4)/(s*C_CT), UGF near 27 kHz (stab, tt), below the vc pole (about 1 MOhm with

@@ -1,21 +1,27 @@
 .subckt bgr_pnp e1 vb e3 vss
 * pnp_05v5_W0p68L0p68 throughout: at the core's base currents its flicker current (AF = 1.61) is
-* about two orders below the W3p40 unit's (AF = 1.30), and four units each of Q2 and Q3 at one
-* density divide their input-referred flicker power by four.  Each unit is its own instance, so each draws its own mismatch (no m= or
-* mult=); the 46 dummies of the drawn 15 x 10 array have every terminal at vss and leave LVS as
-* shorted devices.
+* about two orders below the W3p40 unit's (AF = 1.30), and Q2's and Q3's units at one density
+* divide their input-referred flicker power by their count.  Each unit is its own instance, so
+* each draws its own mismatch (no m= or mult=); the 46 dummies of the drawn 14 x 11 array have
+* every terminal at vss and leave LVS as shorted devices.
 * Q2: the PTAT branch B and the CTAT generator's V_EB, 4 units (its I_S mismatch is the array's
 * largest share of the Vref spread)
 xq2_01 vss vss vb sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2_02 vss vss vb sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2_03 vss vss vb sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2_04 vss vss vb sky130_fd_pr__pnp_05v5_W0p68L0p68
-* Q3: 4 units fed K_3*I_C, each at one Q1 unit's current at 27 C, so V_EB1 - V_EB3 is zero there
-* and grows as T*ln(T/Tr) on both sides (the curvature term)
+* Q3: 8 units fed K_3*I_C, each at one Q1 unit's current at 27 C, so V_EB1 - V_EB3 is zero there
+* and grows as T*ln(T/Tr) on both sides (the curvature term).  Eight rather than four, because the
+* ramp drags e3 below vss through pair 2's gates and only I_3 pulls it back: with four units
+* (about 40 nA at 27 C) start-up took 91 us at ss_cold, 125 C, with eight 65 us (schematic).
 xq3_01 vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq3_02 vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq3_03 vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq3_04 vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq3_05 vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq3_06 vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq3_07 vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq3_08 vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
 * Q1: 96 units, 24 to each Q2 unit: dV_EB = NF*V_T*ln 24, about 84 mV at 27 C
 xq1_01 vss vss e1 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq1_02 vss vss e1 sky130_fd_pr__pnp_05v5_W0p68L0p68

@@ -1,4 +1,4 @@
-.subckt bgr_ptat vdd vss vbc ao va vb vref kp=0.8429 rz=200000
+.subckt bgr_ptat vdd vss vbc ao va vb vref kp=0.8284 rz=200000
 * COMPENSATION
 * C_C from ao to vss is the dominant pole; no capacitor spans the non-inverting CS-diode-copy path.
 * 12 pF puts the loop's UGF near 40 kHz at tt, below the pair 1 input poles of the 4160 um^2

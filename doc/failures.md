@@ -111,3 +111,22 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     which slowed each analysis, and each cold operating point first tried plain Newton before gmin
     stepping. Fix: the bench saves only vref and vdd, destroys each code's plots, and uses KLU
     without the plain Newton try: 3.5 minutes at tt, the same TC steps.
+37. **The small pnp's own bow at k = 3/13.** With the array changed to W0p68L0p68 units and pair
+    2's tail left at 3 units, the bow at code 128 was 2.6 to 2.9 mV and the trimmed TC 15.7 to
+    17.6 ppm/°C (curvature and trim benches, schematic, three corners, `make noise-units`). Cause:
+    the unit's XTI of 1.1 removes most of the T·lnT bow, but its NF of 1.028 with
+    tnf2 = −8.8e-7/K² scales every V_EB by NF(T) and bends it the other way. Fix: pair 2's tail at
+    5.5 units (k = 5.5/13), swept from 3 to 6 units: at most 0.43 mV and 4.1 ppm/°C.
+38. **The array bench 4 % off a correct array.** After the redraw, array_dveb read 1.041 to 1.042
+    at every corner against 0.98 to 1.02 (extracted), while LVS matched. Cause: the W0p68 card's NF
+    of 1.028, and its β, which is lower at a Q1 unit's 10 nA than at a Q2 unit's 250 nA, put
+    ΔV_EB at 85.6 mV, not V_T·ln 24 = 82.2 mV. Fix: benches/array.sp divides by ΔV_EB of one kit
+    unit at each of the two unit currents: 1.000 at every corner, the window unchanged (a Q2 unit
+    left out still moves the figure by 9 %).
+39. **Start-up slowed by e3.** With four Q3 units the startup bench took 80.7 µs at ss_cold,
+    125 °C on the extracted core (91.4 µs on the schematic), against 64 µs before the new array.
+    Cause: during the ramp pair 2's gates drag e3 down to −0.3 V, and only I_3 (about 40 nA)
+    charges it back through pair 2's gate capacitance, which the wider pair had nearly doubled;
+    meanwhile pair 2 holds ao high and Vref sat at 1.22 V for 30 µs. Fix: Q3 as eight units at the
+    same density (w3 = 2.8), which doubles I_3: 64.6 µs at ss_cold, 125 °C (schematic), and
+    lowers Q3's noise and mismatch share.
