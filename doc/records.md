@@ -207,3 +207,112 @@ of 4.29 ppm/°C (`make plots`); the model picks 133, since its end-point slope i
 its box TC is lower because its error over temperature (up to ±0.1 mV at code 128) smooths part
 of the transistors' bow. The model serves the code's effect and the trim range, not the last
 ppm/°C of the trimmed TC, which is judged on transistors (row tc_trimmed).
+
+## The low-noise pnp array
+
+The array is 96 Q1, 4 Q2 and 8 Q3 units of pnp_05v5_W0p68L0p68, 12 × 9 active units in a ring of
+46 dummies, with Q2 and Q3 on the array's centroid. Pair 2's tail is 5.5 units (k = 5.5/13), and
+code 128 is re-centred by the copy ratios alone (kp = 0.8284, kc = 2.2488, with w3 = 2.8 keeping
+Q3 at a Q1 unit's density), so R3, R4 and c0 = 888 are unchanged and Vref at code 0 stays where it
+was. The runs below were made at commit 84fb2a8.
+
+### Candidates
+
+`make noise-units` (scripts/noise_units.tcl) builds a copy of the project for each candidate, with
+the array, pair 2's tail and w3 changed. It centres code 128 at tt in each copy: Vref is
+kp·A(T) + kc·B(T), so two vref runs give the kp and kc for zero end-point TC and 1 V at 27 °C. It
+then runs scripts/noise_breakdown.tcl and scripts/mc_breakdown.tcl (every device, and the pnp array
+alone, 30 samples) in the copy. All figures are from the schematic at tt.
+
+| candidate | unit | Q1, Q2, Q3 | tail 2 | kp, kc | noise (µV rms) | pnp share of noise power | σ/mean, all | pnp alone |
+|---|---|---|---|---|---|---|---|---|
+| previous array | W3p40L3p40 | 24, 1, 1 | 3 | 0.9724, 2.1868 | 71.1 | 98.5 % | 0.319 % | 0.041 % |
+| Q3 as 4 units | W3p40L3p40 | 24, 1, 4 | 3 | 0.9512, 2.1950 | 60.0 | 97.9 % | 0.255 % | 0.040 % |
+| Q3 as 8 units | W3p40L3p40 | 24, 1, 8 | 3 | 0.9292, 2.2378 | 56.7 | 97.6 % | 0.306 % | 0.038 % |
+| small, 2 and 2 | W0p68L0p68 | 48, 2, 2 | 5.5 | 0.8077, 2.2477 | 9.5 | 19.3 % | 0.376 % | 0.181 % |
+| small, 4 and 4 | W0p68L0p68 | 96, 4, 4 | 5.5 | 0.8429, 2.2520 | 9.4 | 14.2 % | 0.366 % | 0.149 % |
+| **chosen**, 4 and 8 | W0p68L0p68 | 96, 4, 8 | 5.5 | 0.8284, 2.2488 | 9.2 | 11.7 % | 0.314 % | 0.152 % |
+| small, 6 and 4 | W0p68L0p68 | 144, 6, 4 | 5.5 | 0.8755, 2.2552 | 9.6 | 13.8 % | 0.297 % | 0.140 % |
+| small, 8 and 4 | W0p68L0p68 | 192, 8, 4 | 5.5 | 0.8996, 2.2477 | 9.9 | 13.8 % | 0.354 % | 0.129 % |
+
+With W3p40 units Q2 alone keeps about 52 µV, so no number of Q3 units reaches 30 µV. The W0p68
+unit takes the pnp array from 70 µV to about 3 µV, and what remains is the amplifier's NMOS load
+(6.0 µV for the pair) and the CTAT OTA's load (4.5 µV). Its I_S mismatch costs spread instead: Q2
+alone gives 0.15 % with four units and falls slowly with more (0.13 % with eight, which needs 192
+Q1 units). We kept four Q2 units, as the array then fits the previous one's place in the core.
+Q3 has eight units rather than four for the start-up (doc/failures.md, entry 39).
+
+Thirty samples scatter σ/mean by about ±13 %, which is as large as the differences above, so the
+spread was also taken over 120 samples (`signoff sim signoff/bandgap.toml mc --corner tt --samples
+120`):
+
+| array | netlist | σ/mean, 120 samples |
+|---|---|---|
+| previous (commit 8548e4e) | extracted core | 0.316 % |
+| chosen (commit 84fb2a8) | extracted core | 0.335 % |
+| previous | schematic | 0.342 % |
+| small, 4 and 4 | schematic | 0.331 % |
+| small, 6 and 4 | schematic | 0.343 % |
+| small, 8 and 4 | schematic | 0.378 % |
+| chosen | schematic | 0.345 % |
+
+The schematic rows were run in copies like those above, with kp = 0.8429 and kc = 2.252 for the
+4-unit Q3 arrays. The new array adds about 0.11 % in quadrature on the extracted core. The target
+of 0.35 % is met by the 120-sample figure and missed by the mc bench's 30 samples (0.368 % on the
+extracted core); more Q2 units did not move the 120-sample figure beyond its scatter.
+
+### Pair 2's tail
+
+The same script sweeps pair 2's tail on the chosen array, centred at tt for each tail, and runs the
+curvature and trim benches and curvature_off (pair 2 scaled down to k = 0.016) at the three
+corners, on the schematic.
+
+| tail 2 | k | kp, kc | bow, mV (tt, ss_cold, ff_hot) | bow without the T·lnT term, mV | trimmed TC, ppm/°C (code) |
+|---|---|---|---|---|---|
+| 3 | 0.231 | 0.9012, 2.1593 | 2.65, 2.80, 2.51 | 7.26, 7.34, 7.09 | 16.46 (128), 16.80 (127), 15.57 (127) |
+| 4 | 0.308 | 0.8734, 2.1937 | 1.46, 1.61, 1.32 | 7.31, 7.37, 7.17 | 9.44 (127), 9.53 (127), 8.63 (126) |
+| 5 | 0.385 | 0.8434, 2.2305 | 0.50, 0.64, 0.42 | 7.36, 7.40, 7.26 | 3.71 (127), 4.58 (126), 4.12 (125) |
+| **5.5** | 0.423 | 0.8284, 2.2488 | 0.32, 0.31, 0.43 | 7.38, 7.41, 7.30 | 3.06 (127), 3.26 (126), 4.11 (125) |
+| 6 | 0.462 | 0.8137, 2.2669 | 0.59, 0.42, 0.80 | 7.40, 7.43, 7.34 | 4.69 (127), 4.05 (126), 5.99 (125) |
+
+Without the T·lnT term the bow is 7.3 to 7.4 mV, against 5.05 mV with the previous array, because
+of the unit's NF(T). At the previous k = 3/13 the trimmed TC is 16 to 17 ppm/°C. The tail of 5.5
+units gives the smallest worst-case bow and TC. The pair's half unit is a width: the tail is one
+11/4 device and pair 2 is 88/20 a side, still at pair 1's current density.
+
+### The chosen design on the extracted core
+
+Each bench once at each corner, `signoff sim signoff/bandgap.toml BENCH --corner tt,ss_cold,ff_hot`
+at commit 84fb2a8: the extracted core with the schematic bias, PTAT and CTAT blocks. Mismatch rows
+use 30 samples. The mc bench's row is at tt only.
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| noise_stretch, 0.1–10 Hz (µV rms) | 9.04 | 9.09 | 10.19 |
+| vref_untrimmed_spread (σ/mean, 30 samples) | 0.368 % | | |
+| curvature_bow (mV) | 0.31 | 0.28 | 0.46 |
+| tc_trimmed, box TC at the procedure's code (ppm/°C) | 2.64 (135) | 3.26 (133) | 4.32 (133) |
+| trim_bracket, worst of 30 samples (ppm/°C) | 167.8 | 169.1 | 170.7 |
+| tc_step_max (ppm/°C) | 1.81 | 1.81 | 1.81 |
+| tc_monotonic (ppm/°C) | 1.21 | 1.07 | 1.36 |
+| vref_typical, 27 °C (V) | 0.9994 | 1.0013 | 0.9977 |
+| vref_corners, −40 to 125 °C (V) | 0.9982–1.0003 | 1.0002–1.0019 | 0.9969–0.9986 |
+| psrr_dc and psrr_margin, worst code (dB) | 65.9 | 58.2 | 67.0 |
+| pm_ptat_loop (°) | 73.7 | 84.1 | 58.3 |
+| pm_ctat_loop (°) | 60.7 | 63.2 | 57.9 |
+| startup, −40 and 125 °C (µs) | 50.1, 50.6 | 62.3, 57.3 | 40.9, 43.6 |
+| startup_mismatch, 30 samples at −40 °C (µs) | 53.2 | 64.2 | 41.4 |
+| startup_bias (µs) | 4.6 | 6.4 | 2.5 |
+| supply_current (µA) | 9.97 | 7.97 | 13.15 |
+| switch_ron, 125 °C | 0.059 | 0.058 | 0.060 |
+| amp_tail_headroom (mV) | 667 | 265 | 1260 |
+| copy_headroom, code 0 (mV) | 63.5 | 24.0 | 36.8 |
+| model_agreement (mV) | 0.246 | | |
+| r4_weight_error (LSB) | 0.032 | | |
+
+Every row is met. The copies' margin at ss_cold fell from 35 to 24 mV, mostly because Q3's copy
+now carries twice the current through the CTAT copies' shared source resistor. The startup rows
+hold their previous values (61.9 µs worst before). In the same configuration `signoff run
+signoff/bgr_core.toml` passed DRC, LVS, extraction, array_dveb (1.000 at every corner) and the
+pnp_missing_via fault, and the r4_bit6_short_tap patch, applied to a copy, was caught at tt by
+tc_monotonic (−26.6 ppm/°C) and r4_weight_error (13.7 LSB).
