@@ -237,8 +237,8 @@ alone, 30 samples) in the copy. All figures are from the schematic at tt.
 
 With W3p40 units Q2 alone keeps about 52 µV, so no number of Q3 units reaches 30 µV. The W0p68
 unit takes the pnp array from 70 µV to about 3 µV, and what remains is the amplifier's NMOS load
-(6.0 µV for the pair) and the CTAT OTA's load (4.5 µV). Its I_S mismatch costs spread instead: Q2
-alone gives 0.15 % with four units and falls slowly with more (0.13 % with eight, which needs 192
+(5.9 µV for the pair) and the CTAT OTA's load (4.5 µV). Its I_S mismatch costs spread instead: the
+array alone gives 0.15 % with four Q2 units and falls slowly with more (0.13 % with eight, which needs 192
 Q1 units). We kept four Q2 units, as the array then fits the previous one's place in the core.
 Q3 has eight units rather than four for the start-up (doc/failures.md, entry 39).
 
@@ -275,8 +275,8 @@ corners, on the schematic.
 | **5.5** | 0.423 | 0.8284, 2.2488 | 0.32, 0.31, 0.43 | 7.38, 7.41, 7.30 | 3.06 (127), 3.26 (126), 4.11 (125) |
 | 6 | 0.462 | 0.8137, 2.2669 | 0.59, 0.42, 0.80 | 7.40, 7.43, 7.34 | 4.69 (127), 4.05 (126), 5.99 (125) |
 
-Without the T·lnT term the bow is 7.3 to 7.4 mV, against 5.05 mV with the previous array, because
-of the unit's NF(T). At the previous k = 3/13 the trimmed TC is 16 to 17 ppm/°C. The tail of 5.5
+Without the T·lnT term the bow is 7.1 to 7.4 mV, against 5.05 mV with the previous array, because
+of the unit's NF(T). At the previous k = 3/13 the trimmed TC is 15.6 to 16.8 ppm/°C. The tail of 5.5
 units gives the smallest worst-case bow and TC. The pair's half unit is a width: the tail is one
 11/4 device and pair 2 is 88/20 a side, still at pair 1's current density.
 
@@ -311,8 +311,8 @@ use 30 samples. The mc bench's row is at tt only.
 | r4_weight_error (LSB) | 0.032 | | |
 
 Every row is met. The copies' margin at ss_cold fell from 35 to 24 mV, mostly because Q3's copy
-now carries twice the current through the CTAT copies' shared source resistor. The startup rows
-hold their previous values (61.9 µs worst before). In the same configuration `signoff run
+now carries twice the current through the CTAT copies' shared source resistor. The startup row's
+worst case is 62.3 µs, against 61.9 µs before. In the same configuration `signoff run
 signoff/bgr_core.toml` passed DRC, LVS, extraction, array_dveb (1.000 at every corner) and the
 pnp_missing_via fault, and the r4_bit6_short_tap patch, applied to a copy, was caught at tt by
 tc_monotonic (−26.6 ppm/°C) and r4_weight_error (13.7 LSB).
