@@ -315,4 +315,4 @@ now carries twice the current through the CTAT copies' shared source resistor. T
 worst case is 62.3 µs, against 61.9 µs before. In the same configuration `signoff run
 signoff/bgr_core.toml` passed DRC, LVS, extraction, array_dveb (1.000 at every corner) and the
 pnp_missing_via fault, and the r4_bit6_short_tap patch, applied to a copy, was caught at tt by
-tc_monotonic (−26.6 ppm/°C) and r4_weight_error (13.7 LSB).
+tc_monotonic (−26.5 ppm/°C) and r4_weight_error (13.7 LSB).
