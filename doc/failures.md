@@ -130,3 +130,9 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     meanwhile pair 2 holds ao high and Vref sat at 1.22 V for 30 µs. Fix: Q3 as eight units at the
     same density (w3 = 2.8), which doubles I_3: 64.6 µs at ss_cold, 125 °C (schematic), and
     lowers Q3's noise and mismatch share.
+40. **Spread over its target on thirty samples.** With the new array the mc bench gave σ/mean of
+    0.368 % on the extracted core (30 samples, tt) against the 0.35 % target; the row (0.5 %) is
+    met. Cause: each Q2 unit of W0p68L0p68 mismatches in I_S about 7.7 times more than a W3p40
+    unit, and four of them add about 0.11 % in quadrature (120 samples, extracted: 0.335 % against
+    0.316 % for the previous array). Not fixed: six and eight Q2 units did not lower the
+    120-sample figure beyond its scatter (doc/records.md), and 30 samples scatter by ±13 %.
