@@ -95,3 +95,38 @@ proc startup_figure {text corner temp figure} {
     }
     return "no run"
 }
+
+# read_noise_summary TEXT: {total pnp_share} from what scripts/noise_breakdown.tcl printed: the
+# output noise in uV rms and the pnp array's share of the devices' power in %.  An error unless both
+# are there.
+proc read_noise_summary {text} {
+    if {![regexp -line {^total ([-0-9.eE+]+) uV rms} $text - total]} {
+        error "no total in the noise breakdown: [string range $text 0 200]"
+    }
+    if {![regexp -line {^\| xcore\.xpnp \| [-0-9.eE+]+ \| ([-0-9.eE+]+) %} $text - share]} {
+        error "no pnp array in the noise breakdown: [string range $text 0 200]"
+    }
+    list $total $share
+}
+
+# read_mc_summary TEXT: {all pnp} from what scripts/mc_breakdown.tcl printed with the groups
+# {pnp {bgr_pnp *}}: sigma/mean in % with every device's mismatch and with the pnp array's alone.
+proc read_mc_summary {text} {
+    foreach group {all pnp} {
+        if {![regexp -line "^$group +(\[-0-9.eE+\]+) %" $text - value]} {
+            error "no $group spread in the mismatch breakdown: [string range $text 0 200]"
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+# read_vref_points TEXT: {cold mid hot}, Vref at -40, 27 and 125 C from the vref bench's ngspice
+# log, which prints vref_v at -40, 125 and 27 C in that order.  An error unless all three are there.
+proc read_vref_points {text} {
+    set values [regexp -all -inline -line {^vref_v = ([-0-9.eE+]+)$} $text]
+    if {[llength $values] != 6} {
+        error "[expr {[llength $values] / 2}] vref_v values in the vref log, not 3"
+    }
+    list [lindex $values 1] [lindex $values 5] [lindex $values 3]
+}

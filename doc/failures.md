@@ -128,22 +128,22 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     half on for about 60 µs. Fix: mdet on vbn stays, in series with the copy's mirror, so the start-up
     releases only when vbn is up and a current flows (startup_bias 6.5 µs, startup_mismatch 62.4 µs at
     ss_cold).
-30. **The wake bench's su time read 200 µs everywhere.** The first wake runs (tt and ss_cold,
+25. **The wake bench's su time read 200 µs everywhere.** The first wake runs (tt and ss_cold,
     −40 °C) printed t_wake_su_us = 200 while Vref came back in 59 to 64 µs. Cause: in ngspice's
     control language a `>` on a `let` line redirects the output, so `let after = time > tfall`
     wrote a file named tfall into the run folder and set the mask to the time vector itself. Fix:
     the comparison is written `gt`; su now rises 0.2 to 0.5 µs after pd falls at every corner.
-31. **Vref in power-down read −0.9 mV at ff, −40 °C.** wake at ff_hot, −40 °C printed
+26. **Vref in power-down read −0.9 mV at ff, −40 °C.** wake at ff_hot, −40 °C printed
     vref_sleep_mv = −0.91 after 5 µs and −0.93 after 1 ms, while an operating point with pd high gives
     0.09 µV there. Cause: the bench read Vref at the end of pd's falling edge, which couples into
     vref; 0.1 µs earlier it reads 0.000 V. Fix: Vref in power-down is read as pd starts to fall
     (0.02 mV in the same run).
-32. **The leakage tests read no shift.** The first pd.test runs printed 0 µV for every Vref shift.
+27. **The leakage tests read no shift.** The first pd.test runs printed 0 µV for every Vref shift.
     Cause: the stand-in devices were level 1, and ngspice's level-1 MOS does not scale its junction
     gmin current by the multiplier m (a one-device deck kept 100 pA after m was set to 1e-9), while
     BSIM4 scales every current. Fix: the stand-ins are BSIM4 without junction saturation current,
     as the kit's devices are BSIM4.
-33. **Power-down without pulls on va, vb and e3 drove them to −0.5 V.** With only gp, gc, ao, oc
+28. **Power-down without pulls on va, vb and e3 drove them to −0.5 V.** With only gp, gc, ao, oc
     and vref switched (wake at tt, −40 °C, pd high for 1 ms, the pulls on va, vb and e3 left out),
     vb, va and e3 fell to −0.50 V within 50 µs of pd rising and stayed there until wake-up. The
     stored 0.65 V on vb expected for this case did not appear. Cause: the amplifier's tails fall
@@ -152,3 +152,28 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     planned 0.42/4 pulls on va, vb and e3. With them vb stayed above −0.19 V at ss_cold and above
     −0.02 V at ff_hot (−40 °C, through power-down and wake-up), and the wake-up took 59 µs after 5 µs and
     54 µs after 1 ms in power-down (tt, −40 °C).
+29. **The small pnp's own bow at k = 3/13.** With the array changed to W0p68L0p68 units and pair
+    2's tail left at 3 units, the bow at code 128 was 2.6 to 2.9 mV and the trimmed TC 15.7 to
+    17.6 ppm/°C (curvature and trim benches, schematic, three corners, `make noise-units`). Cause:
+    the unit's XTI of 1.1 removes most of the T·lnT bow, but its NF of 1.028 with
+    tnf2 = −8.8e-7/K² scales every V_EB by NF(T) and bends it the other way. Fix: pair 2's tail at
+    5.5 units (k = 5.5/13), swept from 3 to 6 units: at most 0.43 mV and 4.1 ppm/°C.
+30. **The array bench 4 % off a correct array.** After the redraw, array_dveb read 1.041 to 1.042
+    at every corner against 0.98 to 1.02 (extracted), while LVS matched. Cause: the W0p68 card's NF
+    of 1.028, and its β, which is lower at a Q1 unit's 10 nA than at a Q2 unit's 250 nA, put
+    ΔV_EB at 85.6 mV, not V_T·ln 24 = 82.2 mV. Fix: benches/array.sp divides by ΔV_EB of one kit
+    unit at each of the two unit currents: 1.000 at every corner, the window unchanged (a Q2 unit
+    left out still moves the figure by 9 %).
+31. **Start-up slowed by e3.** With four Q3 units the startup bench took 80.7 µs at ss_cold,
+    125 °C on the extracted core (91.4 µs on the schematic), against 64 µs before the new array.
+    Cause: during the ramp pair 2's gates drag e3 down to −0.3 V, and only I_3 (about 40 nA)
+    charges it back through pair 2's gate capacitance, which the wider pair had nearly doubled;
+    meanwhile pair 2 holds ao high and Vref sat at 1.22 V for 30 µs. Fix: Q3 as eight units at the
+    same density (w3 = 2.8), which doubles I_3: 64.6 µs at ss_cold, 125 °C (schematic), and
+    lowers Q3's noise and mismatch share.
+32. **Spread over its target on thirty samples.** With the new array the mc bench gave σ/mean of
+    0.368 % on the extracted core (30 samples, tt) against the 0.35 % target; the row (0.5 %) is
+    met. Cause: each Q2 unit of W0p68L0p68 mismatches in I_S about 7.7 times more than a W3p40
+    unit, and four of them add about 0.11 % in quadrature (120 samples, extracted: 0.335 % against
+    0.316 % for the previous array). Not fixed: six and eight Q2 units did not lower the
+    120-sample figure beyond its scatter (doc/records.md), and 30 samples scatter by ±13 %.
