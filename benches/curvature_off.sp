@@ -6,7 +6,7 @@ xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgr
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
 cload vref 0 10p
 .control
-* k falls from 3/13 to 0.016 (7 % of the design's: a width of 0 has no model)
+* k falls from 5.5/13 to 0.016 (3.8 % of the design's: a width of 0 has no model)
 alterparam bgr_amp itail2=0.21
 reset
 set temp=27

@@ -50,8 +50,9 @@ integrated noise. Run on 2026-12-25.
 
 The largest single sources, after: the flicker noise of Q2 (51.8 µV, 53 % of the power) and of Q3
 (42.3 µV, 35 %), then each Q1 unit (4.6 µV). The copies were never the main source: the pnp
-model's flicker noise was already 92 % of the first cut's. Reaching the stretch row's 30 µV needs
-larger Q2 and Q3 (a change of the array and of the ratio N), which is not done. The poly resistors
+model's flicker noise was already 92 % of the first cut's. These runs are of the previous array of
+W3p40L3p40 units; the array of W0p68L0p68 units that replaced it (section "The low-noise pnp
+array") brings the output to about 9 µV. The poly resistors
 do make thermal noise in these runs (a lone res_high_po gave the expected 4kTR).
 
 ## Which start-up the circuit needs
@@ -102,7 +103,9 @@ extracted netlist has no sizing parameters. Run on 2026-12-25.
 `make vref` runs `curvature_off` on the schematic at tt: with pair 2's tail scaled down to the
 narrowest device the kit models (k from 3/13 to 0.016), the bow at code 128 is 5.05 mV and the
 untrimmed box TC 190 ppm/°C, against 0.55 mV and 3.3 ppm/°C as built (curvature bench on the
-schematic at tt; 0.54 mV on the extracted core in CI). Run on 2026-12-25.
+schematic at tt; 0.54 mV on the extracted core in CI). Run on 2026-12-25, with the previous array
+of W3p40L3p40 units and k = 3/13. With the present array and k = 5.5/13 the bow without the term is
+7.38 mV and with it 0.32 mV at tt (schematic; section "The low-noise pnp array", pair 2's tail).
 
 ## Trim over mismatch
 
