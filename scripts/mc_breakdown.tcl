@@ -12,7 +12,9 @@ set groups {
     amp_tails {bgr_amp {xmt1 xmt2}}
     resistors {bgr_res * bgr_trimbit *}
     ctat_ota {bgr_ctat {xmc1 xmc2 xrdg1 xrdg2 xmln xmlo xrlc1 xrlc2 xmcs xrsc}}
-    pnp {bgr_pnp *}
+    pnp_q1 {bgr_pnp {xq1_*}}
+    pnp_q2 {bgr_pnp {xq2_*}}
+    pnp_q3 {bgr_pnp {xq3_*}}
     bias {bgr_bias *}
 }
 set samples 30

@@ -28,22 +28,24 @@ xrsc ncs vss vss sky130_fd_pr__res_high_po w=0.69 l=162.4
 * pfet_01v8_lvt 32/16 over source resistors, 0.08 V at I_C = 0.64 uA (code 128): with the area
 * this cuts the K_C mismatch about five times against bare 10/8 devices.  The drop is smaller than
 * the PTAT copies' 0.12 V because I_C*R_S falls with temperature while vbc's I_B*R_C rises, and at
-* -40 C the copies still need their V_SD (0.13 V at ss_cold).
+* -40 C the copies still need their V_SD (0.13 V at ss_cold).  The source resistors are 1.41 um
+* wide, twice the narrowest, which halves their mismatch at the same R: at 0.69 um they gave about
+* half of the copies' share of the Vref spread.
 * master diode and its cascode
 xmm dm gc sm vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrsm vdd sm vss sky130_fd_pr__res_high_po w=0.69 l={(rsc*(1+w3/32)-526)/470.97}
+xrsm vdd sm vss sky130_fd_pr__res_high_po w=1.41 l={(rsc*(1+w3/32)-277.9)/230.3}
 xmmc gc vbc dm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * the copy to vcd (I_C) and Q3's copy (K_3 = w3/32, same L) share one source node and one
 * resistor sized for both currents, so I_3/I_C is their width ratio at every temperature.
-* w3 = 1.4 gives the smallest bow over the three corners (0.42 to 0.58 mV)
+* w3 = 2.8 gives each of Q3's eight units a Q1 unit's current at 27 C
 xmd dd gc sd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm3 d3 gc sd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l=16 ad={0.29*w3} as={0.29*w3} pd={2*w3+0.58} ps={2*w3+0.58}
-xrsd vdd sd vss sky130_fd_pr__res_high_po w=0.69 l={(rsc-526)/470.97}
+xrsd vdd sd vss sky130_fd_pr__res_high_po w=1.41 l={(rsc-277.9)/230.3}
 xmdc vcd vbc dd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm3c e3 vbc d3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the copy to vref: K_C = kc, the device kc times as wide and its resistor R_Sd*(1 + K_3)/kc
 xmr dr gc sr vdd sky130_fd_pr__pfet_01v8_lvt w={32*kc} l=16 ad={9.28*kc} as={9.28*kc} pd={64*kc+0.58} ps={64*kc+0.58}
-xrsr vdd sr vss sky130_fd_pr__res_high_po w=0.69 l={(rsc*(1+w3/32)/kc-526)/470.97}
+xrsr vdd sr vss sky130_fd_pr__res_high_po w=1.41 l={(rsc*(1+w3/32)/kc-277.9)/230.3}
 xmrc vref vbc dr vdd sky130_fd_pr__pfet_01v8_lvt w=88.8 l=4 ad=25.75 as=25.75 pd=178.18 ps=178.18
 * PRE-CHARGE OF OC
 * Slewing 25 pF at the OTA's 0.2 uA would take about 80 us.  While vcs is low, mpre adds 0.4 uA

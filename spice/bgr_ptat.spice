@@ -17,20 +17,22 @@ xrs ncs vss vss sky130_fd_pr__res_high_po w=0.69 l=98.7
 * sigma(V_T)/(I/gm + I*R_S), about a third of the bare device's.  The cascodes take vbc, so every
 * copy sits at I_B*R_C - I_P*R_S, about 0.2 V at 27 C; L = 4 keeps the cascodes' DIBL from moving
 * a copy's V_SD with vdd.  The master's diode connection is taken at its cascode's drain.
+* The source resistors are 1.41 um wide, twice the narrowest, which halves their mismatch at the
+* same R: at 0.69 um they gave about a quarter of the copies' share of the Vref spread.
 xmm dm gp sm vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrsm vdd sm vss sky130_fd_pr__res_high_po w=0.69 l=243
+xrsm vdd sm vss sky130_fd_pr__res_high_po w=1.41 l=498.1
 xmmc gp vbc dm vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * A into va, through R1 to Q1
 xma da gp sa vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrsa vdd sa vss sky130_fd_pr__res_high_po w=0.69 l=243
+xrsa vdd sa vss sky130_fd_pr__res_high_po w=1.41 l=498.1
 xmac va vbc da vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * B into vb (Q2)
 xmb db gp sb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrsb vdd sb vss sky130_fd_pr__res_high_po w=0.69 l=243
+xrsb vdd sb vss sky130_fd_pr__res_high_po w=1.41 l=498.1
 xmbc vb vbc db vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * P into vref: K_P = kp, the device kp times as wide and its resistor over kp
 xmp dp gp sp vdd sky130_fd_pr__pfet_01v8_lvt w={32*kp} l=16 ad={9.28*kp} as={9.28*kp} pd={64*kp+0.58} ps={64*kp+0.58}
-xrsp vdd sp vss sky130_fd_pr__res_high_po w=0.69 l={(115000/kp-526)/470.97}
+xrsp vdd sp vss sky130_fd_pr__res_high_po w=1.41 l={(115000/kp-277.9)/230.3}
 xmpc vref vbc dp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * CORE START-UP

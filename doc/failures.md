@@ -177,3 +177,14 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     unit, and four of them add about 0.11 % in quadrature (120 samples, extracted: 0.335 % against
     0.316 % for the previous array). Not fixed: six and eight Q2 units did not lower the
     120-sample figure beyond its scatter (doc/records.md), and 30 samples scatter by ±13 %.
+33. **Wider CTAT copies did not lower the spread.** With the copies' source resistors already
+    1.41 µm wide, the CTAT master, I_C copy and K_C copy at twice their width (and Q3's copy with
+    them) gave σ/mean of 0.332 % on 30 samples and 0.317 % on 120 (mc, tt, extracted), against
+    0.323 % and 0.300 % without, and pm_ctat_loop fell from 57.9° to 50.0° at ff_hot. Cause: the
+    two copies' own shares fell only from 0.109 to 0.085 % and from 0.071 to 0.064 % (schematic,
+    30 samples), less than the scatter of the whole figure, while the gate capacitance on gc
+    doubled. Fix: not kept. The resistors' width stays the only change (doc/records.md, "Spread").
+34. **Supply current over its budget.** The idd bench gave 10.03 µA at tt on commit 1214387 and
+    on this design, against the plan's 10 µA (the row's limit is 20 µA and is met). Earlier
+    records (commit 84fb2a8) had 9.97 µA, so the current rose by about 60 nA between the two
+    commits. Not fixed here: the spread work changes no current.

@@ -316,3 +316,92 @@ worst case is 62.3 µs, against 61.9 µs before. In the same configuration `sign
 signoff/bgr_core.toml` passed DRC, LVS, extraction, array_dveb (1.000 at every corner) and the
 pnp_missing_via fault, and the r4_bit6_short_tap patch, applied to a copy, was caught at tt by
 tc_monotonic (−26.5 ppm/°C) and r4_weight_error (13.7 LSB).
+
+### Spread
+
+At commit 1214387 the mc bench gave σ/mean of 0.333 % over its 30 samples and 0.314 % over 120
+(tt, 27 °C, code 128, extracted core). At commit 84fb2a8 it had given 0.368 % and 0.335 %; we
+did not trace which of the changes merged since then moved it. `make mc-breakdown` on commit
+1214387 (schematic, 30 samples at tt) gave the groups below, with the array split into its three
+devices. The drawn core's groups (pairs 1 and 2, the amplifier's load and tails, R1 to R4 and the
+array) make 0.18 % in quadrature and those of bgr_ptat and bgr_ctat 0.22 %, so the reduction was
+sought in the copies and the CTAT OTA, which need no redraw.
+
+| group | commit 1214387 | this design |
+|---|---|---|
+| all devices | 0.296 % | 0.280 % |
+| CTAT copies | 0.159 % | 0.121 % |
+| amplifier load | 0.122 % | 0.122 % |
+| PTAT copies | 0.111 % | 0.106 % |
+| Q2 (4 units) | 0.107 % | 0.107 % |
+| CTAT OTA | 0.095 % | 0.095 % |
+| pair 1 | 0.080 % | 0.080 % |
+| pair 2 | 0.072 % | 0.072 % |
+| resistors R1 to R4 | 0.053 % | 0.053 % |
+| Q3's copy | 0.043 % | 0.043 % |
+| Q3 (8 units) | 0.038 % | 0.038 % |
+| amplifier tails | 0.026 % | 0.026 % |
+| Q1 (96 units) | 0.012 % | 0.012 % |
+| bias | 0.005 % | 0.005 % |
+| PTAT second stage | 0.001 % | 0.001 % |
+| root-sum-square of the groups | 0.302 % | 0.282 % |
+
+Smaller groups, run with the script's group argument on commit 1214387, split the copies further.
+The source resistors gave 0.122 % in the CTAT block and 0.059 % in the PTAT block. Of the
+transistors, the I_C copy gave 0.109 %, the K_C copy 0.071 %, PTAT copy A 0.084 %, P 0.059 % and
+B 0.026 %. The masters gave nothing, because each loop sets its master's current. In the CTAT OTA
+the input pair gave 0.064 % and the load mirror 0.040 %.
+
+Each attempt below was judged with `signoff sim signoff/bandgap.toml mc --corner tt` (30 samples)
+and again with `--samples 120`, on the extracted core. Attempts 2 to 4 each start from attempt 1.
+
+| attempt | change | 30 samples | 120 samples | cost |
+|---|---|---|---|---|
+| none | commit 1214387 | 0.333 % | 0.314 % | |
+| 1, **kept** | the copies' source resistors 1.41 µm wide instead of 0.69 µm, at the same R | 0.323 % | 0.300 % | about four times the resistor area (4,600 µm² for the seven resistors); copy_headroom 23.0 mV at ss_cold |
+| 2 | CTAT copies twice as wide (master and I_C copy 64/16, K_C copy 144/16, Q3's copy 5.6/16) | 0.332 % | 0.317 % | pm_ctat_loop 50.0° at ff_hot |
+| 3 | the copies' source resistors 2.85 µm wide | 0.321 % | 0.296 % | about 19,000 µm² of resistor |
+| 4 | PTAT copies twice as wide (64/16, P copy 53/16) | 0.310 % | 0.292 % | pm_ptat_loop 52.1° at ff_hot |
+
+Attempt 1 halves the resistors' mismatch at the same R, so no current or drop moves: Vref
+at tt, 27 °C stayed at 0.9994 V and needed no re-centring. In attempt 2 the breakdown (schematic)
+showed the I_C copy's share falling to 0.085 % and the K_C copy's to 0.064 %, but with every
+device's mismatch the spread was 0.283 % against 0.280 % for attempt 1, and the doubled gate
+capacitance on gc cost 8° of the CTAT loop's margin (doc/failures.md, entry 33). Attempt 2 was not
+re-centred (Vref 1.0018 V at tt, 27 °C). Attempts 3 and 4 lower the 120-sample figure by another
+1 % and 3 % of its value, for four times attempt 1's resistor area or 6° of the PTAT loop's
+margin at ff_hot, so we kept attempt 1 alone. Only the two copy groups changed in attempt 1, and the
+schematic's spread with every device's mismatch fell with them (0.296 to 0.280 %, while the
+root-sum-square of the groups fell from 0.302 to 0.282 %).
+
+The kept design was run at tt, ss_cold and ff_hot with `signoff sim signoff/bandgap.toml BENCH
+--corner tt,ss_cold,ff_hot` (extracted core, schematic bias, PTAT and CTAT blocks). The
+startup, dips and wake benches were run with `--samples 0` at the three corners, and once more at
+tt with their mismatch rows.
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vref_untrimmed_spread, σ/mean (30 samples; 120 samples) | 0.323 %; 0.300 % | | |
+| vref_typical, 27 °C (V) | 0.9994 | 1.0014 | 0.9977 |
+| vref_corners, −40 to 125 °C (V) | 0.9982–1.0003 | 1.0002–1.0020 | 0.9969–0.9987 |
+| curvature_bow (mV) | 0.31 | 0.28 | 0.46 |
+| tc_trimmed, box TC at the procedure's code (ppm/°C) | 2.71 (135) | 3.29 (133) | 4.55 (133) |
+| psrr_dc and psrr_margin, worst code (dB) | 65.9 | 58.1 | 67.0 |
+| pm_ptat_loop (°) | 73.7 | 84.1 | 58.4 |
+| pm_ctat_loop (°) | 60.7 | 63.1 | 57.9 |
+| startup, −40 and 125 °C (µs) | 50.5, 51.7 | 61.9, 58.1 | 40.7, 44.4 |
+| startup_mismatch, 30 samples at −40 °C (µs) | 52.7 | | |
+| startup_bias (µs) | 4.8 | 6.6 | 2.8 |
+| dip_recovery, worst dip, −40 and 125 °C (µs) | 47.2, 53.8 | 35.4, 56.8 | 28.8, 48.9 |
+| wake after 5 µs, −40 and 125 °C (µs) | 60.4, 67.9 | 64.0, 75.2 | 55.3, 61.0 |
+| wake_long after 1 ms, −40 and 125 °C (µs) | 60.1, 58.1 | 63.9, 61.3 | 51.7, 54.3 |
+| wake_mismatch and wake_long_mismatch, 30 samples at −40 °C (µs) | 61.8, 61.1 | | |
+| supply_current (µA) | 10.03 | | |
+| amp_tail_headroom (mV) | 667 | 265 | 1260 |
+| copy_headroom, code 0 (mV) | 63.5 | 23.0 | 38.2 |
+
+Every row is met. Against the same benches on commit 1214387, copy_headroom at ss_cold fell from
+24.0 to 23.0 mV (the K_C copy is the tightest there), tc_trimmed at ff_hot rose from 4.34 to
+4.55 ppm/°C, and the worst cases of the wake and dip rows moved by less than 0.3 µs.
+The supply current at tt is 10.03 µA on both commits, over the plan's budget of 10 µA
+(doc/failures.md, entry 34); the widths do not change any current.
