@@ -352,8 +352,9 @@ transistors, the I_C copy gave 0.109 %, the K_C copy 0.071 %, PTAT copy A 0.084 
 B 0.026 %. The masters gave nothing, because each loop sets its master's current. In the CTAT OTA
 the input pair gave 0.064 % and the load mirror 0.040 %.
 
-Each attempt below was judged with `signoff sim signoff/bandgap.toml mc --corner tt` (30 samples)
-and again with `--samples 120`, on the extracted core. Attempts 2 to 4 each start from attempt 1.
+Attempt 1 is commit 13157c8, and attempts 2 to 4 were run in copies of it, each with one change.
+Each was judged with `signoff sim signoff/bandgap.toml mc --corner tt` (30 samples) and again
+with `--samples 120`, on the extracted core.
 
 | attempt | change | 30 samples | 120 samples | cost |
 |---|---|---|---|---|
@@ -374,7 +375,7 @@ margin at ff_hot, so we kept attempt 1 alone. Only the two copy groups changed i
 schematic's spread with every device's mismatch fell with them (0.296 to 0.280 %, while the
 root-sum-square of the groups fell from 0.302 to 0.282 %).
 
-The kept design was run at tt, ss_cold and ff_hot with `signoff sim signoff/bandgap.toml BENCH
+The kept design (the netlists of commit 13157c8) was run at tt, ss_cold and ff_hot with `signoff sim signoff/bandgap.toml BENCH
 --corner tt,ss_cold,ff_hot` (extracted core, schematic bias, PTAT and CTAT blocks). The
 startup, dips and wake benches were run with `--samples 0` at the three corners, and once more at
 tt with their mismatch rows.
