@@ -175,8 +175,10 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     0.368 % on the extracted core (30 samples, tt) against the 0.35 % target; the row (0.5 %) is
     met. Cause: each Q2 unit of W0p68L0p68 mismatches in I_S about 7.7 times more than a W3p40
     unit, and four of them add about 0.11 % in quadrature (120 samples, extracted: 0.335 % against
-    0.316 % for the previous array). Not fixed: six and eight Q2 units did not lower the
-    120-sample figure beyond its scatter (doc/records.md), and 30 samples scatter by ±13 %.
+    0.316 % for the previous array). Six and eight Q2 units did not lower the 120-sample figure
+    beyond its scatter (doc/records.md), and 30 samples scatter by ±13 %. Fix: the copies' source
+    resistors at 1.41 µm, twice as wide at the same resistance, gave 0.323 % on 30 samples and
+    0.300 % on 120 (doc/records.md, "Spread").
 33. **Wider CTAT copies did not lower the spread.** With the copies' source resistors already
     1.41 µm wide, the CTAT master, I_C copy and K_C copy at twice their width (and Q3's copy with
     them) gave σ/mean of 0.332 % on 30 samples and 0.317 % on 120 (mc, tt, extracted), against
@@ -187,4 +189,15 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
 34. **Supply current over its budget.** The idd bench gave 10.03 µA at tt on commit 1214387 and
     on this design, against the plan's 10 µA (the row's limit is 20 µA and is met). Earlier
     records (commit 84fb2a8) had 9.97 µA, so the current rose by about 60 nA between the two
-    commits. Not fixed here: the spread work changes no current.
+    commits. Not fixed: weaker start-up pull-ups (entry 35) gave 9.63 µA but cost start-up and
+    dip-recovery margin, so the budget stays open on signoff/pending.
+35. **Weaker start-up pull-ups slowed every recovery.** The always-on pull-up of each of the three
+    start-ups (su in bgr_bias and bgr_ptat, swc in bgr_ctat) is three 0.42/20 PMOS in series, which
+    conduct 180 nA at tt (136 nA at ss_cold, 273 nA at ff_hot) into their detectors while running,
+    about 0.54 µA of the supply current. The kit's pfet_01v8 models end at L = 20 µm, so a weaker
+    chain needs more devices, and a longer chain charges more slowly. Eighteen in series (30 nA at
+    tt) made the dips bench take 124 µs at ss_cold, 125 °C (dip to 0.4 V). Twelve (45 nA at tt,
+    supply current 9.63 µA) met every row but, worst over the corners on the extracted core, took
+    startup from 61.9 to 70.1 µs, startup_bias from 6.6 to 14.9 µs, dip_recovery from 56.8 to
+    87.9 µs, and Vref peaked at up to 1.72 V after a dip instead of 1.47 V. Not adopted: the
+    chains stay at three devices, and the supply-current budget stays open (entry 34).
