@@ -153,25 +153,23 @@ source from 1.71 to 1.98 V in 10 mV steps at code 128, with 10 pF on Vref. Each 
 process, R and C, the sweep replaces its supply, and `--at` sets the temperature. Figures are from
 the extracted core with the schematic bias, PTAT and CTAT blocks. The change is the largest minus
 the smallest Vref over the 28 points, and the rejection is 20·log10(270 mV / change). The run was
-made from the working tree on top of commit b2ecf69, before these targets were committed, and took
-34 seconds. Nothing failed.
+made at commit f8d33c0 (the low-noise array, power-down and the wider copy resistors) and took
+100 seconds. Nothing failed.
 
 | corner | temperature | Vref at 1.8 V | change over 1.71–1.98 V | as rejection |
 |---|---|---|---|---|
-| tt | −40 °C | 1.0007 V | 0.140 mV | 65.7 dB |
-| tt | 27 °C | 1.0001 V | 0.112 mV | 67.6 dB |
-| tt | 125 °C | 0.9994 V | 0.120 mV | 67.1 dB |
-| ss_cold | −40 °C | 1.0029 V | 0.147 mV | 65.3 dB |
-| ss_cold | 27 °C | 1.0027 V | 0.110 mV | 67.8 dB |
-| ss_cold | 125 °C | 1.0023 V | 0.104 mV | 68.3 dB |
-| ff_hot | −40 °C | 0.9987 V | 0.139 mV | 65.7 dB |
-| ff_hot | 27 °C | 0.9977 V | 0.117 mV | 67.3 dB |
-| ff_hot | 125 °C | 0.9969 V | 0.154 mV | 64.9 dB |
+| tt | −40 °C | 1.0003 V | 0.142 mV | 65.6 dB |
+| tt | 27 °C | 0.9994 V | 0.103 mV | 68.4 dB |
+| tt | 125 °C | 0.9982 V | 0.113 mV | 67.6 dB |
+| ss_cold | −40 °C | 1.0021 V | 0.150 mV | 65.1 dB |
+| ss_cold | 27 °C | 1.0014 V | 0.102 mV | 68.4 dB |
+| ss_cold | 125 °C | 1.0003 V | 0.100 mV | 68.7 dB |
+| ff_hot | −40 °C | 0.9986 V | 0.142 mV | 65.6 dB |
+| ff_hot | 27 °C | 0.9977 V | 0.104 mV | 68.3 dB |
+| ff_hot | 125 °C | 0.9968 V | 0.145 mV | 65.4 dB |
 
-Vref rises with the supply throughout in all nine runs, slightly faster at the low end, so the
-change is V(1.98 V) − V(1.71 V) (doc/vref_supply.png, drawn by the same run). At tt and 27 °C the
-67.6 dB agrees with the low-frequency end of the small-signal PSRR in doc/psrr.png (67.3 dB at
-0.1 Hz, `make plots`).
+The curves are in doc/vref_supply.png, drawn by the same run. The previous design (commit b2ecf69)
+gave 0.104 to 0.154 mV over the same nine runs.
 
 ## The model at every corner and code
 
