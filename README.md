@@ -2,16 +2,20 @@
 
 A trimmed, curvature-compensated (T·lnT) bandgap voltage reference for SKY130: a hard macro that
 supplies the reference buffers of a 12-bit ADC and DAC. Vref = 1.000 V into 10 pF, from a 1.71 to
-1.98 V supply over −40 to 125 °C, at about 10 µA, with an 8-bit temperature-coefficient trim on pins.
-Curvature is cancelled by a dual-differential-pair error amplifier that adds V_EB1 − V_EB3 (a third
-pnp on a CTAT current) to the PTAT loop; the trim switches R4, the bottom of the CTAT resistor.
+1.98 V supply over −40 to 125 °C, at about 10 µA, with an 8-bit temperature-coefficient trim on pins
+and a power-down pin. Curvature is cancelled by a dual-differential-pair error amplifier that adds
+V_EB1 − V_EB3 (a third pnp on a CTAT current) to the PTAT loop; the trim switches R4, the bottom of
+the CTAT resistor. The pnp array is made of the kit's small pnp unit, whose low flicker noise keeps
+the output at about 9 µV rms from 0.1 to 10 Hz, and the bias start-up senses a current that
+flows, so the reference recovers by itself from supply dips.
 
 The core (amplifier, pnp array, R1 to R4 with the trim switches and buffers) is drawn in Magic from
 the kit's device generators and signed off extracted; the bias, PTAT and CTAT blocks are
 hand-written SPICE. A Verilog-A model (`model/bgr.va`, compiled by OpenVAF) gives Vref against
-temperature, code and supply, with its parameters fitted from block simulations at each corner.
-There is no synthesised logic, so there is no digital flow: the trim bits are pins, buffered by
-transistor inverters in the core. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+temperature, code and supply, and the power-down state, with its parameters fitted from block
+simulations at each corner. There is no synthesised logic, so there is no digital flow: the trim
+bits and pd are pins, buffered by transistor inverters. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -19,76 +23,86 @@ transistor inverters in the core. The datasheet is [doc/datasheet.md](doc/datash
           │              │                       │                              │
      bgr_bias        bgr_ptat                bgr_ctat                           │
      cascoded β      NMOS CS (gate ao) →     5T LVT OTA (vb against vc) →       │
-     multiplier +    LVT PMOS diode →        C_CT → NMOS CS → LVT PMOS diode →  │
-     pull-down       degenerated, cascoded   degenerated, cascoded copies to    │
-     start-up,       copies to va, vb, vref; vc, e3, vref; pre-charge of C_CT   │
-     vbc, vcn        core start-up                                              │
+     multiplier,     LVT PMOS diode →        C_CT → NMOS CS → LVT PMOS diode →  │
+     start-up that   degenerated, cascoded   degenerated, cascoded copies to    │
+     senses I_B,     copies to va, vb, vref; vc, e3, vref; pre-charge of C_CT   │
+     vbc, vcn; pd    core start-up                                              │
+     pin stage ──── sleep, run (power-down switches in every schematic block)   │
           │ vbp vbc      ▲ao  │va │vb │vref      ▲vc,vb  │vc │e3 │vref          │
     ┌─────┴──────────────┴────┴───┴───┴──── bgr_core (drawn) ┴───┴───┴──────────┴───┐
-    │ bgr_amp  pair 1 va↔vb (208/20 a side), pair 2 e1↔e3 (48/20): k = 3/13           │
-    │ bgr_pnp  Q1 = 24 units on e1, Q2 on vb, Q3 on e3 (pnp_05v5_W3p40L3p40, 6×9 array) │
+    │ bgr_amp  pair 1 va↔vb (208/20 a side), pair 2 e1↔e3 (88/20): k = 5.5/13         │
+    │ bgr_pnp  Q1 = 96 units on e1, Q2 = 4 on vb, Q3 = 8 on e3 (pnp_05v5_W0p68L0p68,  │
+    │          12×9 in common centroid, a ring of dummies: 14×11)                     │
     │ bgr_res  R1 va→e1 · R2 vref→vss · R3 vc→n4 · R4 n4→vss (8 bits, t0..t7), one unit │
     └──────────────────────────────────────────────────────────────────────────────────┘
 
     I_P = [V_T ln 24 + k·(V_EB1 − V_EB3)]/R1     I_C = V_EB2/(R3 + R4)
-    Vref = R2·(0.9725·I_P + 2.187·I_C)            R4(code) = code · 1 kΩ (+ one switch Ron a bit)
+    Vref = R2·(0.8284·I_P + 2.2488·I_C)           R4(code) = code · 1 kΩ (+ one switch Ron a bit)
 
 ![The drawn core](doc/bgr_core.png)
 
-The drawn core is 175 × 296 µm (51,792 µm², over the plan's 40,000 µm² budget, which is not a row).
+The drawn core is 175 × 306 µm (53,542 µm², over the plan's 40,000 µm² budget, which is not a row).
 
 ## Results
 
-Figures from the run of commit ae290d3 (`signoff run` on both configurations in the project's
-root): the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and C) and ff_hot
-(ff, 1.98 V, 125 °C, low R and C), with 30 mismatch samples where a row asks. The core is the
-**extracted layout** (capacitance only); the bias, PTAT and CTAT blocks are **schematic**; the model
-row compares the **Verilog-A model** with them. "Worst" is over the corners, temperatures, codes
-and samples of the row. Both configurations gave **SIGNOFF PASS** in that run: every row of the
-lock is met and the planted faults are caught. The stretch row noise_stretch is missed and gates
-nothing; the budgets left on `signoff/pending` are not rows. The release run (`signoff run signoff/bandgap.toml --release`,
-then the same for `signoff/bgr_core.toml`, at commit d5f354b, whose codes bench is faster, 12 minutes
-in all) gave **SIGNOFF PASS** for both, with the same figures. CI (`bash .ci/run` in a clean clone of commit 4f49064,
-with an empty HOME) passed in 12 minutes on 8 cores: tests 238 passed, SIGNOFF PASS for both
-configurations, the same figures again (without ../shared beside the clone, the lock check is not
-applicable there).
+Figures from CI (`bash .ci/run` in a clean clone of commit 824d984, with an empty HOME and a copy
+of the shared documents beside it): `signoff run` on both configurations at the corners tt (1.8 V,
+27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C),
+with 30 mismatch samples where a row asks. The core is the **extracted layout** (capacitance only);
+the bias, PTAT and CTAT blocks are **schematic**; the model row compares the **Verilog-A model**
+with them. "Worst" is over the corners, temperatures, codes and samples of the row. The run took
+26 minutes on 8 cores (while `make plots` and `make supply-sweep` ran beside it for its first
+minutes): tests 280 passed, **SIGNOFF PASS** for both configurations, so every row of the lock and
+every own row is met and the planted faults (five entries) are caught. The budgets left on `signoff/pending`
+are not rows.
 
 | row | limit | worst (where) | state |
 |---|---|---|---|
-| tc_trimmed: box TC at the procedure's code | ≤ 20 ppm/°C | 4.63 (ff_hot); tt 4.29 | met |
-| vref_untrimmed_spread: σ/mean at 27 °C, code 128 | ≤ 0.5 % | 0.27 % (tt, 30 samples) | met |
-| trim_bracket: codes 0/255 bracket zero TC | ≥ 0 ppm/°C | 164 (ff_hot, sample 1) | met |
-| tc_step_max | ≤ 3 ppm/°C | 1.83 (ff_hot) | met |
-| tc_monotonic | ≥ 0 ppm/°C | 1.05 (ss_cold) | met |
-| psrr_dc at codes 0, 128, 255 | ≥ 50 dB | 59.8 (ss_cold, code 0); tt 65.5 | met |
-| pm_ptat_loop | ≥ 45° | 55.3 (ff_hot) | met |
-| pm_ctat_loop | ≥ 45° | 58.7 (ff_hot) | met |
-| startup: Vref within 1 % after the ramp, −40 and 125 °C | ≤ 100 µs | 61.9 (ss_cold, −40 °C) | met |
-| startup_bias | ≤ 100 µs | 6.3 (ss_cold, −40 °C) | met |
-| supply_current (tt) | ≤ 20 µA | 9.60 | met |
-| switch_ron, −40 and 125 °C | ≤ 0.1 | 0.060 (ff_hot, 125 °C) | met |
-| amp_tail_headroom | ≥ 150 mV | 285 (ss_cold) | met |
-| vref_typical: 27 °C, code 128 (tt) | 0.985–1.015 V | 1.0001 | met |
-| vref_corners: −40, 27, 125 °C, code 128 | 0.95–1.05 V | 0.9970–1.0028 | met |
-| model_agreement, codes 0, 128, 255 (tt) | ≤ 0.5 mV | 0.177 (code 255) | met |
-| tc_trimmed_stretch (stretch) | ≤ 10 ppm/°C | 4.63 | met |
-| noise_stretch, 0.1–10 Hz (stretch, tt) | ≤ 30 µV | 70.2 | missed (stretch, gates nothing): the kit's pnp flicker noise |
-| *own:* psrr_margin | ≥ 56 dB | 59.8 (ss_cold, code 0) | met |
-| *own:* copy_headroom, code 0 | ≥ 0 mV | 35 (ss_cold) | met |
-| *own:* startup_mismatch, 30 samples at tt, −40 °C | ≤ 100 µs | 52.7 (sample 12) | met |
-| *own:* startup_end_level (and over the samples), startup_dc_level | ≤ 1 %; 0.95–1.05 V | 5e-4 %; 0.997–1.003 V | met |
-| *own:* curvature_bow at code 128 | ≤ 1.0 mV | 0.64 (ff_hot) | met |
-| *own:* r4_weight_error, R4's fitted bit weights against 2^i (tt) | ≤ 0.5 LSB | 0.032 | met |
-| *bgr_core:* array_dveb, ΔV_EB over V_T ln 24 | 0.98–1.02 | 1.013 (ss_cold) | met |
+| tc_trimmed: box TC at the procedure's code | ≤ 20 ppm/°C | 4.55 (ff_hot) | met |
+| vref_untrimmed_spread: σ/mean at 27 °C, code 128 | ≤ 0.5 % | 0.323 % (tt, 30 samples) | met |
+| trim_bracket: codes 0/255 bracket zero TC | ≥ 0 ppm/°C | 166 (tt sample 6) | met |
+| tc_step_max | ≤ 3 ppm/°C | 1.81 (tt) | met |
+| tc_monotonic | ≥ 0 ppm/°C | 1.07 (ss_cold) | met |
+| psrr_dc at codes 0, 128, 255 | ≥ 50 dB | 58.1 (ss_cold) | met |
+| pm_ptat_loop | ≥ 45° | 58.4 (ff_hot) | met |
+| pm_ctat_loop | ≥ 45° | 57.9 (ff_hot) | met |
+| startup: Vref within 1 % after the ramp, −40 and 125 °C | ≤ 100 µs | 61.9 (ss_cold temp=-40) | met |
+| startup_bias | ≤ 100 µs | 6.6 (ss_cold temp=-40) | met |
+| supply_current (tt) | ≤ 20 µA | 10.03 (tt) | met |
+| switch_ron, −40 and 125 °C | ≤ 0.1 | 0.060 (ff_hot temp=125) | met |
+| amp_tail_headroom | ≥ 150 mV | 265 (ss_cold) | met |
+| vref_typical: 27 °C, code 128 (tt) | 0.985–1.015 V | 0.9994 (tt) | met |
+| vref_corners: −40, 27, 125 °C, code 128 | 0.95–1.05 V | 0.9969–1.0020 | met |
+| model_agreement, codes 0, 128, 255 (tt) | ≤ 0.5 mV | 0.236 (tt) | met |
+| tc_trimmed_stretch (stretch) | ≤ 10 ppm/°C | 4.55 (ff_hot) | met (stretch) |
+| noise_stretch, 0.1–10 Hz (stretch, tt) | ≤ 30 µV | 9.0 (tt) | met (stretch); 70.2 µV with the previous array |
+| *own:* psrr_margin | ≥ 56 dB | 58.1 (ss_cold) | met |
+| *own:* copy_headroom, code 0 | ≥ 0 mV | 23.0 (ss_cold) | met |
+| *own:* startup_mismatch, 30 samples at tt, −40 °C | ≤ 100 µs | 52.7 (tt temp=-40 sample 23) | met |
+| *own:* startup_end_level (and over the samples), startup_dc_level | ≤ 1 %; 0.95–1.05 V | 4.6e-04 (ss_cold temp=-40); 0.9969–1.0020 V | met |
+| *own:* curvature_bow at code 128 | ≤ 1.0 mV | 0.46 (ff_hot temp=27) | met |
+| *own:* r4_weight_error (tt) | ≤ 0.5 LSB | 0.032 (tt) | met |
+| *own:* dip_recovery: 20 µs dips to 0, 0.4, 0.8, 1.2 V, −40 and 125 °C | ≤ 100 µs | 56.8 (ss_cold temp=125) | met |
+| *own:* dip_end_level | ≤ 1 % | 0.005 (ff_hot temp=-40) | met |
+| *own:* pd_current, power-down (tt) | ≤ 50 nA | 0.19 (tt) | met |
+| *own:* pd_vref, Vref in power-down | ≤ 10 mV | 0.57 (ff_hot) | met |
+| *own:* pd_pulldown_shift, −40 and 125 °C | ±20 µV | -5.2 (ff_hot) | met |
+| *own:* wake: pd high 5 µs, −40 and 125 °C | ≤ 100 µs | 75.2 (ss_cold temp=125) | met |
+| *own:* wake_long: pd high 1 ms | ≤ 100 µs | 63.9 (ss_cold temp=-40) | met |
+| *own:* wake_end_level, wake_long_end_level | ≤ 1 % | 0.010 (tt temp=-40) | met |
+| *own:* wake_core_startup (and after 1 ms) | ≤ 5 µs | 0.54 (ss_cold temp=125) | met |
+| *own:* wake_mismatch, wake_long_mismatch (30 samples, tt, −40 °C) | ≤ 100 µs | 61.8 (tt temp=-40 sample 22) | met |
+| *bgr_core:* array_dveb, the array's ΔV_EB over a kit unit pair's | 0.98–1.02 | 1.000 (every corner) | met |
 
 Faults planted in CI: `core_startup_wrong_node` (the core start-up's detector on the wrong node;
-caught by the startup row), `r4_bit6_short_tap` (bit 6 of R4 tapped two units early, in the layout
-and the schematic generator alike; caught by tc_monotonic and by r4_weight_error, two entries) and
-`pnp_missing_via` (one emitter via of the pnp array; caught by LVS). Records kept outside CI
-(mismatch and noise breakdowns, crossings, start-up need, trim over mismatch, Vref against supply,
-the model at every corner and code) are in [doc/records.md](doc/records.md) and
-[doc/crossings.md](doc/crossings.md); the review findings and their state are in
-[doc/design_review.rst](doc/design_review.rst), design failures in
+caught by the startup row), `bias_detector_on_vbn` (the bias start-up's detector a gate on vbn
+alone, which holds charge through a dip; caught by dip_recovery), `r4_bit6_short_tap` (bit 6 of R4
+tapped two units early, in the layout and the schematic generator alike; caught by tc_monotonic and
+by r4_weight_error, two entries) and `pnp_missing_via` (one emitter via of the pnp array; caught by
+LVS). Records kept outside CI (mismatch and noise breakdowns, the pnp unit candidates, crossings,
+start-up need, trim over mismatch, Vref against supply, the model at every corner and code) are in
+[doc/records.md](doc/records.md) and [doc/crossings.md](doc/crossings.md); the review findings
+and their state are in [doc/design_review.rst](doc/design_review.rst), design failures in
 [doc/failures.md](doc/failures.md).
 
 ## Set up and run
@@ -120,10 +134,10 @@ corner; `make help` lists the record targets.
 |---|---|
 | `spice/` | one block a file, hand-written: `bgr` (top), `bgr_bias`, `bgr_core` (`bgr_amp`, `bgr_pnp`, `bgr_res`, `bgr_trimbit`), `bgr_ptat`, `bgr_ctat`; `bgr_res.spice` is typed out by `bgr_res.tcl` |
 | `layout/` | Magic Tcl scripts that draw `bgr_pnp`, `bgr_res`, `bgr_amp` and assemble `bgr_core` (`make layout`); `picture.py` draws `doc/bgr_core.png` |
-| `benches/` | plain ngspice decks, one per bench the rows name; `trim.tcl` and `model.tcl`, the trim and model command benches; `array.sp` for the core alone; `records.toml` holds the crossing corners and the benches run by make targets (plots, supply, schematic-only) |
+| `benches/` | plain ngspice decks, one per bench the rows name (`dips`, `pd` and `wake` for supply dips and power-down); `trim.tcl` and `model.tcl`, the trim and model command benches; `array.sp` for the core alone; `records.toml` holds the crossing corners and the benches run by make targets (plots, supply, schematic-only) |
 | `model/` | `bgr.va`, the Verilog-A model (`make model`), and `fit.tcl`, the fit that the model bench uses |
 | `trim/trim.tcl` | the production trim procedure: codes 0 and 255 at −40/27/125 °C → the code that zeroes the end-point slope |
-| `scripts/` | the record targets: mismatch breakdown, crossings, start-up need, noise breakdown, the model at every code (`model_codes.tcl`), the datasheet's curves and two records (`plots.py`); `readers.tcl`, their readers |
+| `scripts/` | the record targets: mismatch breakdown, crossings, start-up need, noise breakdown, the pnp unit candidates (`noise_units.tcl`), the model at every code (`model_codes.tcl`), the datasheet's curves and two records (`plots.py`); `readers.tcl`, their readers |
 | `tests/` | tcltest: the trim procedure (`tests/trim`), every bench's measurements on known circuits (`tests/benches`), the record scripts' readers (`tests/scripts`), the model's fit and the compiled model against its equations (`tests/model`); inputs in `tests/cases/`; planted faults in `tests/faults/` |
-| `signoff/` | `bandgap.toml` (cells, benches, the project's own rows, the start-up and R4 faults), `bgr_core.toml` (the drawn core), the locked limits' copy, `pending` |
+| `signoff/` | `bandgap.toml` (cells, benches, the project's own rows, the start-up, bias-detector and R4 faults), `bgr_core.toml` (the drawn core), the locked limits' copy, `pending` |
 | `doc/` | `datasheet.md` and its curves, `design_review.rst`, `failures.md`, `records.md`, `crossings.md`, the core's picture |

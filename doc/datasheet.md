@@ -4,7 +4,9 @@ lirbandgap is a hard macro that supplies 1.000 V to the reference buffers of a 1
 DAC. It runs from 1.71 to 1.98 V over −40 to 125 °C, draws about 10 µA and drives a 10 pF load.
 The reference is current-mode: a PTAT current and a CTAT current are summed into one resistor, and
 a dual-pair error amplifier adds a T·lnT term that cancels most of the pnp's curvature. An 8-bit
-code on pins trims the temperature coefficient once in production.
+code on pins trims the temperature coefficient once in production. A pin `pd` powers the macro
+down to leakage and drives vref to 0 V. The bias start-up releases only while a copy of the bias
+current flows, so the reference comes back by itself after a supply dip.
 
 The core (amplifier, pnp array, resistors and trim switches) is drawn in Magic from the kit's
 device generators and is signed off extracted. The bias, PTAT and CTAT blocks are hand-written
@@ -19,18 +21,20 @@ by transistor inverters in the core, so the macro has no digital flow.
      cascoded β      NMOS CS (gate ao) →     5T LVT OTA (vb against vc) →       │
      multiplier +    LVT PMOS diode →        C_CT → NMOS CS → LVT PMOS diode →  │
      pull-down       degenerated, cascoded   degenerated, cascoded copies to    │
-     start-up        copies to va, vb, vref  vc, e3, vref                       │
+     start-up,       copies to va, vb, vref  vc, e3, vref                       │
+     pd pin stage
           │ vbp vbc      ▲ao  │va │vb │vref      ▲vc,vb  │vc │e3 │vref          │
     ┌─────┴──────────────┴────┴───┴───┴──── bgr_core (drawn) ┴───┴───┴──────────┴───┐
-    │ bgr_amp  pair 1 va↔vb, pair 2 e1↔e3: k = 3/13                                   │
-    │ bgr_pnp  Q1 = 24 units on e1, Q2 on vb, Q3 on e3 (pnp_05v5_W3p40L3p40, 6×9 array) │
+    │ bgr_amp  pair 1 va↔vb, pair 2 e1↔e3: k = 5.5/13                                 │
+    │ bgr_pnp  Q1 = 96, Q2 = 4, Q3 = 8 units (pnp_05v5_W0p68L0p68, 14×11 with dummies)  │
     │ bgr_res  R1 va→e1 · R2 vref→vss · R3 vc→n4 · R4 n4→vss (8 bits, t0..t7)          │
     └──────────────────────────────────────────────────────────────────────────────────┘
 
     I_P  = [V_T·ln 24 + k·(V_EB1 − V_EB3)]/R1        I_C = V_EB2/(R3 + R4(code))
     Vref = R2·(K_P·I_P + K_C·I_C)                     R4(code) = code · 1 kΩ
+    K_P = 0.8284, K_C = 2.2488
 
-![The drawn core, 175 × 296 µm](bgr_core.png)
+![The drawn core, 175 × 306 µm](bgr_core.png)
 
 ## Pins
 
@@ -40,10 +44,31 @@ by transistor inverters in the core, so the macro has no digital flow.
 | vss | ground | 0 V (also the pnp collectors and the substrate) | — |
 | vref | output | 1.000 V nominal, about 400 kΩ source resistance (R2) | — |
 | t0 … t7 | input | driven to vdd for a 1 and to vss for a 0; t0 is the LSB | reads 0 (a weak keeper holds it low from power-up) |
+| pd | input | vdd: power-down; vss: running | reads 0, so the macro runs |
 
-Each trim pin drives the gates of one long-channel inverter and the drain of the keeper, so a
-driven pin draws only leakage, and the keeper draws no static current in either state. The
+Each trim pin and pd drives the gates of one long-channel inverter and the drain of the keeper,
+so a driven pin draws only leakage, and the keeper draws no static current in either state. The
 inverter's switching level was not characterised; the model reads a pin above vdd/2 as a 1.
+
+## Operating modes
+
+| mode | pd | vref | supply current |
+|---|---|---|---|
+| running | vss or open | 1.000 V | about 10 µA |
+| power-down | vdd | held at vss (a long-L NMOS) | leakage: 0.19 nA at tt, 39.7 nA at ff, 125 °C |
+
+In power-down the bias mirrors' gates go to their rails, both loops' amplifier outputs go to vss
+and the copies' gates to vdd, every start-up's pull-up chain is cut and its gate held low, and va,
+vb, e3 and vref are pulled to vss. When pd falls the start-ups act as at power-up, from a steady
+supply: Vref is within 1 % of its running value at most 75.2 µs later, whether pd was high
+for 5 µs or for 1 ms. The off devices leak into the running circuit at 125 °C: the vref pull-down
+moves Vref by at most 5.2 µV (ff_hot), all of them together by at most 16.5 µV (ff_hot), which
+changes the end-point TC by less than 0.1 ppm/°C.
+
+A supply dip is survived without a pin: after a 20 µs dip to 0, 0.4, 0.8 or 1.2 V (1 µs edges),
+Vref is back within 1 % at most 56.8 µs after the supply returns, at every corner and at −40
+and 125 °C. Vref can overshoot after a dip, to 1.47 V in the dips bench (the amplifiers leave
+saturation as the supply returns).
 
 ## Operating conditions
 
@@ -56,39 +81,43 @@ inverter's switching level was not characterised; the model reads a pin above vd
 
 ## Electrical characteristics
 
-Unless stated otherwise the figures come from **the run of commit ae290d3**: `signoff run signoff/bandgap.toml` at the
+Unless stated otherwise the figures come from **the CI run of commit 824d984**: `signoff run signoff/bandgap.toml` at the
 corners tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V,
 125 °C, low R and C), with 30 fixed-seed mismatch samples at tt where a row asks for them. The core
 is the **extracted layout** (capacitance only) and the bias, PTAT and CTAT blocks are **schematic**
-in every figure of this table except the model rows. The release run at d5f354b and CI in a clean clone of
-4f49064 gave the same figures. Minimum and maximum are over the corners,
+in every figure of this table except the model rows. Minimum and maximum are over the corners,
 the temperatures and codes that each row names, and the samples; typical is tt.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| Vref | 27 °C, code 128 | | 1.0001 | | V | run, tt |
-| Vref | −40, 27 and 125 °C, code 128, every corner | 0.9970 | | 1.0028 | V | run |
-| Vref spread before trim | 27 °C, code 128, 30 mismatch samples | | 0.27 (3σ 0.80) | | % σ/mean | run, tt |
-| box TC at the procedure's code | −40 to 125 °C in 5 °C steps | 4.14 | 4.29 | 4.63 | ppm/°C | run |
-| box TC at the procedure's code, mismatch | 30 samples at tt | 2.88 | 3.75 (median) | 4.97 | ppm/°C | `make trim-mismatch` |
-| box TC before trim | code 128 | | 9.3 | | ppm/°C | `make plots`, tt |
-| end-point TC at codes 0 and 255 | | | −230, +190.5 | | ppm/°C | `make plots`, tt |
-| codes 0 and 255 bracket zero TC, by at least | every corner and mismatch sample | 164 | | | ppm/°C | run |
-| TC step from one code to the next | all 255 steps, monotonic | 1.05 | 1.20 (smallest), 1.82 (largest) | 1.83 | ppm/°C | run |
-| bow about the end-point line | code 128, −40 to 125 °C | 0.51 | 0.54 | 0.64 | mV | run |
-| DC PSRR | codes 0, 128 and 255 | 59.8 | 65.5 to 68.3 | | dB | run |
-| Vref change over 1.71 to 1.98 V | code 128, −40, 27, 125 °C, every corner | 0.104 | 0.112 | 0.154 | mV | `make supply-sweep` |
-| supply current | settled, code 128 | | 9.60 | | µA | run, tt only |
+| Vref | 27 °C, code 128 | | 0.9994 | | V | run, tt |
+| Vref | −40, 27 and 125 °C, code 128, every corner | 0.9969 | | 1.0020 | V | run |
+| Vref spread before trim | 27 °C, code 128, 30 mismatch samples | | 0.323 (3σ 0.97) | | % σ/mean | run, tt |
+| box TC at the procedure's code | −40 to 125 °C in 5 °C steps | 2.71 | 2.71 | 4.55 | ppm/°C | run |
+| box TC before trim | code 128 | | 13.0 | | ppm/°C | `make plots`, tt |
+| end-point TC at codes 0 and 255 | | | −235.8, +189.5 | | ppm/°C | `make plots`, tt |
+| codes 0 and 255 bracket zero TC, by at least | every corner and mismatch sample | 166 | | | ppm/°C | run |
+| TC step from one code to the next | all 255 steps, monotonic | 1.07 | | 1.81 | ppm/°C | run |
+| bow about the end-point line | code 128, −40 to 125 °C | 0.28 | 0.31 | 0.46 | mV | run |
+| DC PSRR | codes 0, 128 and 255 | 58.1 | 65.9 | | dB | run |
+| Vref change over 1.71 to 1.98 V | code 128, −40, 27, 125 °C, every corner | 0.100 | 0.103 | 0.150 | mV | `make supply-sweep` |
+| supply current | settled, code 128 | | 10.03 | | µA | run, tt only |
+| supply current in power-down | pd high, from a transient | | 0.19 | 39.7 | nA | run (max at ff_hot) |
+| Vref in power-down | | | | 0.57 | mV | run |
+| wake-up, Vref within 1 % | after pd high for 5 µs or 1 ms, −40 and 125 °C | 51.7 | | 75.2 | µs | run |
+| wake-up with mismatch | −40 °C, 30 samples at tt | | | 61.8 | µs | run |
+| recovery from a supply dip, within 1 % | 20 µs to 0, 0.4, 0.8 or 1.2 V, −40 and 125 °C | 3.9 | | 56.8 | µs | run |
 | output resistance | R2 at 27 °C | | 400 | | kΩ | model bench, tt |
-| phase margin, PTAT loop | 10 pF on vref | 55.3 | 71.0 | | ° | run |
-| phase margin, CTAT loop | 10 pF on vref | 58.7 | 61.4 | | ° | run |
-| start-up, Vref within 1 % | after a 10 µs ramp, −40 and 125 °C | 40.1 | 49.4 | 61.9 | µs | run |
-| start-up with mismatch | −40 °C, 30 samples at tt | 48.4 | | 52.7 | µs | run |
-| bias start-up | after the ramp | 2.3 | 4.6 | 6.3 | µs | run |
+| phase margin, PTAT loop | 10 pF on vref | 58.4 | 73.7 | | ° | run |
+| phase margin, CTAT loop | 10 pF on vref | 57.9 | 60.7 | | ° | run |
+| start-up, Vref within 1 % | after a 10 µs ramp, −40 and 125 °C | 40.7 | 50.5 | 61.9 | µs | run |
+| start-up with mismatch | −40 °C, 30 samples at tt | 49.3 | | 52.7 | µs | run |
+| Vref's peak during start-up | −40 and 125 °C | 1.17 | | 1.46 | V | run |
+| bias start-up | after the ramp | 2.5 | 4.8 | 6.6 | µs | run |
 | trim switch Ron over R_LSB | −40 and 125 °C | 0.033 | | 0.060 | | run |
-| output noise, 0.1 to 10 Hz | .noise, 10 pF | | 70.2 | | µV rms | run, tt |
-| output noise, 0.1 Hz to 1 MHz | .noise, 10 pF | | 208 | | µV rms | `make plots`, tt |
-| model against transistors | −40 to 125 °C, codes 0, 128, 255 | | 0.18 | 0.21 | mV | run (tt); `make model-codes` (ss_cold, ff_hot) |
+| output noise, 0.1 to 10 Hz | .noise, 10 pF | | 9.0 | | µV rms | run, tt |
+| output noise, 0.1 Hz to 1 MHz | .noise, 10 pF | | 167 | | µV rms | `make plots`, tt |
+| model against transistors | −40 to 125 °C, codes 0, 128, 255 | | 0.24 | | mV | run, tt |
 
 "Run" is the whole `signoff run` above. The make targets' runs are described in doc/records.md
 and use the same extracted core and schematic blocks; the model row compares the Verilog-A
@@ -98,10 +127,10 @@ model with them.
 
 The code sets R4 = code · 1 kΩ at the bottom of the CTAT resistor, so a higher code lowers the CTAT
 current and turns the end-point TC positive. At tt one LSB moves the end-point TC by about
-+1.65 ppm/°C (from −230 ppm/°C at code 0 to +190.5 ppm/°C at code 255) and Vref at 27 °C by about
-−0.56 mV (1.080 V at code 0, 0.939 V at code 255). The TC step is monotonic in the code at every
-corner (largest step 1.83 ppm/°C). An untrimmed part at code 128 has a box TC of about 9 ppm/°C
-at tt.
++1.67 ppm/°C (from −235.8 ppm/°C at code 0 to +189.5 ppm/°C at code 255) and Vref at 27 °C by about
+−0.58 mV (1.083 V at code 0, 0.936 V at code 255; `make plots` at commit 7acf676). The TC step is
+monotonic in the code at every corner (largest step 1.81 ppm/°C). An untrimmed part at code 128
+has a box TC of about 13 ppm/°C at tt.
 
 The production procedure is `trim/trim.tcl`:
 
@@ -129,9 +158,10 @@ no code may be programmed:
 | FILE: no readings; cannot read "FILE" | an empty or missing file |
 | c0 must be a positive finite number … | a wrong -c0 argument |
 
-With the procedure's code the box TC is 4.3 ppm/°C at tt (code 132) and at most 4.63 ppm/°C over
-the corners (the run of commit ae290d3). Applied to each of 30 mismatch samples at tt it picks codes 121 to 147 and
-every sample meets 10 ppm/°C, the worst at 4.97 ppm/°C (`make trim-mismatch`, doc/records.md).
+With the procedure's code the box TC is 2.71 ppm/°C at tt (code 135) and at most 4.55 ppm/°C over
+the corners (the CI run of commit 824d984). Over 30 mismatch samples at tt the procedure was last
+recorded on the previous pnp array (`make trim-mismatch` at commit ae290d3: every sample within
+10 ppm/°C, the worst at 4.97 ppm/°C, doc/records.md); it was not repeated on the present array.
 
 ## Integration notes
 
@@ -140,19 +170,30 @@ every sample meets 10 ppm/°C, the worst at 4.97 ppm/°C (`make trim-mismatch`, 
   The phase margins and the start-up are shown with 10 pF; the output pole is 1/(2π·400 kΩ·C_L),
   40 kHz with 10 pF, which also filters the wideband noise.
 - **Decoupling.** Neither loop passes through vref, but stability and start-up were simulated with
-  10 pF only, so a larger load is not characterised. The DC PSRR is at least 59.8 dB, and the
+  10 pF only, so a larger load is not characterised. The DC PSRR is at least 58.1 dB, and the
   rejection falls to about 23 dB near 60 kHz (doc/psrr.png, tt), so the supply should be quiet at
   those frequencies.
 - **Start-up.** From a 10 µs ramp of vdd, Vref is within 1 % of its final value at most 61.9 µs
-  after the ramp (ss_cold, −40 °C). Vref overshoots to about 1.35 V at 125 °C and 1.16 V at −40 °C
-  during start-up at tt (doc/startup.png), so a buffer that follows it must tolerate 1.4 V for about
-  30 µs, and a converter should wait 100 µs after power-up before it uses the reference.
+  after the ramp. Vref overshoots during start-up, most at 125 °C:
+
+  | corner | peak at −40 °C | peak at 125 °C |
+  |---|---|---|
+  | tt | 1.25 V | 1.41 V |
+  | ss_cold | 1.17 V | 1.36 V |
+  | ff_hot | 1.29 V | 1.46 V |
+
+  A buffer that follows vref must tolerate 1.46 V for about 30 µs (doc/startup.png), and a
+  converter should wait 100 µs after power-up, after pd falls or after a supply dip before it uses
+  the reference. After a dip the overshoot can reach 1.47 V (dips bench).
+- **Power-down.** Drive pd from the macro's own supply. vref is held at vss in power-down, so a
+  buffer sees a defined 0 V.
 - **Trim pins.** Tie each pin to vdd or vss, or drive it from the macro's own supply. An open pin
   reads 0.
 
 ## Curves
 
-All at tt on the extracted core with 10 pF on vref, from `make plots` at commit ae290d3.
+All at tt on the extracted core with 10 pF on vref, from `make plots` at commit 7acf676 (the curves
+of Vref against supply from `make supply-sweep` at commit f8d33c0, the same netlists).
 
 ![Vref against temperature at codes 0, 128, 255 and the procedure's code 132](vref_temp.png)
 
@@ -180,7 +221,9 @@ All at tt on the extracted core with 10 pF on vref, from `make plots` at commit 
 
 The model is static in time: Vref against temperature, code and supply, the supply current, and
 the output resistance R2, so that a capacitive load settles as on transistors. Its ports are vdd,
-vss, vref and t0 to t7 (a pin above vdd/2 is a 1). Its parameters are fitted at each corner from
+vss, vref, t0 to t7 and pd (a pin above vdd/2 is a 1). With pd high its copies are off, vref sits
+at 0 V on R2 and the supply carries the power-down leakage, a floor plus an exponential in
+temperature fitted from transient runs of the whole reference at −40, 27 and 125 °C. Its parameters are fitted at each corner from
 block simulations: the drawn pnp array's V_EB(T) at three currents, the resistor ratios and R4's
 bit weights, the PTAT and CTAT copy ratios and the two amplifiers' offsets and k. The fit never
 uses the whole reference's Vref(T). Below its `von` parameter (1.3 V, not fitted) the model's
@@ -192,10 +235,10 @@ From signoff/pending:
 
 | item | figure | reason |
 |---|---|---|
-| noise_stretch (stretch row, gates nothing) | 70.2 µV rms from 0.1 to 10 Hz at tt, against 30 µV | 98.5 % of the power is the kit's pnp flicker noise of Q2 and Q3; a larger array is needed |
-| switch leakage budget (not a row) | −0.22 to −0.32 mV at 125 °C, against 0.2 mV | the R4 switches' junction leakage; tc_monotonic is met at every corner |
-| core area budget (not a row) | 51,792 µm² against 40,000 µm² | the drawn core as placed and routed |
+| switch leakage budget (not a row) | −0.24 to −0.34 mV at 125 °C, against 0.2 mV | the R4 switches' junction leakage; tc_monotonic is met at every corner |
+| core area budget (not a row) | 53,542 µm² against 40,000 µm² | the drawn core as placed and routed |
+| supply current budget (not a row) | 10.03 µA at tt against 10 µA | the three start-ups' pull-up chains draw about 0.54 µA; weaker chains cost start-up and dip-recovery margin (doc/failures.md, entries 34 and 35) |
 
-The model agrees with the transistors within 0.18 mV at tt (row model_agreement) and within
-0.21 mV at ss_cold and ff_hot (recorded), but its trimmed box TC is not a substitute for the
-transistors' (doc/records.md, "The model at every corner and code").
+The model agrees with the transistors within 0.24 mV at tt (row model_agreement), but its trimmed
+box TC is not a substitute for the transistors' (doc/records.md, "The model at every corner and
+code"). It was last run at ss_cold and ff_hot on the previous pnp array (`make model-codes`).
