@@ -37,15 +37,22 @@ bench:
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# the drawn core's GDS, from the Magic scripts under layout/
-layout: build/layout/bgr_core.gds
-build/layout/bgr_core.gds: $(wildcard layout/*.tcl)
+# the drawn blocks' GDS, each from its Magic script under layout/.  Magic exits 0 after a script
+# error, so its log is read too.
+LEAVES := bgr_bias bgr_ptat bgr_ctat
+define magic_gds
 	mkdir -p build/layout
 	rm -f $@
-	$(MAGIC) layout/bgr_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@# Magic exits 0 after a script error, so its log is read too
-	@! grep -n "Error" build/layout/magic.log
+	$(MAGIC) $< > $(@:.gds=.log) 2>&1 || { tail -20 $(@:.gds=.log); exit 1; }
+	@! grep -n "Error" $(@:.gds=.log)
 	test -s $@
+endef
+
+layout: build/layout/bgr_core.gds $(LEAVES:%=build/layout/%.gds)
+build/layout/bgr_core.gds: layout/bgr_core.tcl layout/bgr_amp.tcl layout/bgr_pnp.tcl layout/bgr_res.tcl layout/draw.tcl
+	$(magic_gds)
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	$(magic_gds)
 
 # the Verilog-A model, compiled for ngspice
 model: build/model/bgr.osdi

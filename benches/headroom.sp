@@ -24,8 +24,9 @@ alterparam trim_drv code=0
 reset
 op
 set lvt = msky130_fd_pr__pfet_01v8_lvt
+set copies = ( xptat.xma xptat.xmac xptat.xmb xptat.xmbc xptat.xmp xptat.xmpc xctat.xmd xctat.xmdc xctat.xmr xctat.xmrc xctat.xm3 xctat.xm3c )
 let worst = 1e9
-foreach d xptat.xma xptat.xmac xptat.xmb xptat.xmbc xptat.xmp xptat.xmpc xctat.xmd xctat.xmdc xctat.xmr xctat.xmrc xctat.xm3 xctat.xm3c
+foreach d $copies
   let margin = 1000*(abs(@m.xdut.{$d}.{$lvt}[vds]) - abs(@m.xdut.{$d}.{$lvt}[vdsat]))
   if margin < worst
     let worst = margin

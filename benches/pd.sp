@@ -27,6 +27,7 @@ alterparam pdon=0
 reset
 set n = msky130_fd_pr__nfet_01v8
 set p = msky130_fd_pr__pfet_01v8
+set pulldown = ( xptat.xmoffr )
 set others = ( xbias.xmoffn xbias.xmoffcn xbias.xmoffsu xptat.xmoffa xptat.xmoffsu xptat.xmoffva xptat.xmoffvb xctat.xmoffo xctat.xmoffsw xctat.xmoffe )
 set pmos = ( xbias.xmoffp xbias.xmoffc xptat.xmoffg xctat.xmoffg )
 foreach t -40 125
@@ -34,7 +35,9 @@ foreach t -40 125
   op
   set run = $curplot
   let vrun = v(vref)
-  alter @m.xdut.xptat.xmoffr.{$n}[m] = 1e-9
+  foreach d $pulldown
+    alter @m.xdut.{$d}.{$n}[m] = 1e-9
+  end
   op
   let shiftr = 1e6*({$run}.vrun - v(vref))
   echo "vref_pulldown_shift_uv = $&shiftr"
@@ -52,7 +55,9 @@ foreach t -40 125
   else
     set hot = "$&shift"
   end
-  alter @m.xdut.xptat.xmoffr.{$n}[m] = 1
+  foreach d $pulldown
+    alter @m.xdut.{$d}.{$n}[m] = 1
+  end
   foreach d $others
     alter @m.xdut.{$d}.{$n}[m] = 1
   end

@@ -1,0 +1,3 @@
+.subckt bgr vdd vss vref
+xptat vdd vss vref leaf
+.ends bgr
