@@ -1,6 +1,6 @@
-# pd.test -- tests of the power-down measurements in benches/pd.sp.
+# pd.test -- tests of the power-down measurements in benches/pd.sp and benches/pd_leak.sp.
 #
-# The bench's .control section, as committed, runs in ngspice (deck.tcl) on a stand-in macro
+# Each bench's .control section, as committed, runs in ngspice (deck.tcl) on a stand-in macro
 # (tests/cases/pd, on the stand-in devices of nfet.sp and pfet.sp) with the bench's node and device
 # names.  Its supply current and Vref in power-down are parameters, and its off devices leak only
 # gmin times their drain voltage, so every Vref shift is written here from the circuit's equations.
@@ -26,6 +26,9 @@ proc pd {params {cases ""}} {
         set cases $::pdCases
     }
     set r [run_control pd $cases $params]
+    set errors [dict get $r errors]
+    set r [dict merge $r [run_control pd_leak $cases "pdon=0 $params"]]
+    dict incr r errors $errors
     set out {}
     foreach k {idd_pd_na vref_pd_mv} {
         lappend out [expr {[dict exists $r $k] ? [dict get $r $k] : "none"}]
