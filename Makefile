@@ -9,7 +9,7 @@ help:
 	@echo "make signoff   signoff run on every configuration in signoff/ (what CI does after the tests)"
 	@echo "make bench B=name [C=corner]   one bench at one corner while designing"
 	@echo "make lock      compare the project's copy of the locked limits with ../shared/lock"
-	@echo "make layout    the drawn core's GDS (build/layout/bgr_core.gds) from layout/*.tcl"
+	@echo "make layout    the drawn macro's GDS and LEF (build/layout/bgr.gds, bgr.lef) and each block's GDS, from layout/*.tcl"
 	@echo "make model     the Verilog-A model compiled by OpenVAF (build/model/bgr.osdi)"
 	@echo "Records kept outside CI (results in doc/records.md):"
 	@echo "make mc-breakdown   untrimmed Vref spread by device group, 30 samples at tt, schematic"
@@ -48,7 +48,11 @@ define magic_gds
 	test -s $@
 endef
 
-layout: build/layout/bgr_core.gds $(LEAVES:%=build/layout/%.gds)
+layout: build/layout/bgr.gds build/layout/bgr_core.gds $(LEAVES:%=build/layout/%.gds)
+build/layout/bgr.gds: layout/bgr.tcl layout/draw.tcl build/layout/bgr_core.gds $(LEAVES:%=build/layout/%.gds)
+	rm -f build/layout/bgr.lef
+	$(magic_gds)
+	test -s build/layout/bgr.lef
 build/layout/bgr_core.gds: layout/bgr_core.tcl layout/bgr_amp.tcl layout/bgr_pnp.tcl layout/bgr_res.tcl layout/draw.tcl
 	$(magic_gds)
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
@@ -74,6 +78,7 @@ clean:
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/bgr_core.gds doc/bgr_core.png
+	$(PYTHON_EXE) layout/picture.py build/layout/bgr.gds doc/bgr.png
 
 mc-breakdown:
 	tclsh scripts/mc_breakdown.tcl

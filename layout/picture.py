@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates the datasheet's PNG picture of the drawn bandgap core from its GDS."""
+"""Generates the datasheet's PNG pictures of the drawn core and macro from their GDS."""
 
 import os
 import sys
@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 WIDTH = 800
 LAYERS = {  # drawn layers shown, the rest hidden
-    (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
+    (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20),
 }
 
 
