@@ -2,16 +2,16 @@
 # usage, from the project's root: tclsh scripts/mc_breakdown.tcl [build folder [groups]]
 
 set groups {
-    ctat_copies {bgr_ctat {xmm xmmc xmd xmdc xmr xmrc xrsm xrsd xrsr}}
+    ctat_copies {bgr_ctat {xmm xmmc xmd xmdc xmr xmrc xrsm* xrsd* xrsr*}}
     q3_copy {bgr_ctat {xm3 xm3c}}
-    ptat_copies {bgr_ptat {xmm xmmc xma xmac xmb xmbc xmp xmpc xrsm xrsa xrsb xrsp}}
-    ptat_stage2 {bgr_ptat {xmcs xrs xrz}}
+    ptat_copies {bgr_ptat {xmm xmmc xma xmac xmb xmbc xmp xmpc xrsm* xrsa* xrsb* xrsp*}}
+    ptat_stage2 {bgr_ptat {xmcs xrs[0-9]* xrz*}}
     pair1 {bgr_amp {xm1 xm2}}
     pair2 {bgr_amp {xm3 xm4}}
     amp_load {bgr_amp {xmn_d xmn_o xrl_*}}
     amp_tails {bgr_amp {xmt1 xmt2}}
     resistors {bgr_res * bgr_trimbit *}
-    ctat_ota {bgr_ctat {xmc1 xmc2 xrdg1 xrdg2 xmln xmlo xrlc1 xrlc2 xmcs xrsc}}
+    ctat_ota {bgr_ctat {xmc1 xmc2 xrdg1* xrdg2* xmln xmlo xrlc1* xrlc2* xmcs xrsc*}}
     pnp_q1 {bgr_pnp {xq1_*}}
     pnp_q2 {bgr_pnp {xq2_*}}
     pnp_q3 {bgr_pnp {xq3_*}}
