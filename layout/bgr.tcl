@@ -280,20 +280,16 @@ proc macro_draw {} {
     # SUPPLY
     # Every leaf's metal1 rails run on into the channel to a stack onto the straps; the core's vdd
     # rail is at its bottom and its vss strap down its left edge.
-    set rails {}
     foreach instance {xctat xptat xbias} {
         foreach net {vdd vss} {
             lassign [macro_pin $instance/$net] px1 py1 px2 py2
-            lappend rails $instance $net $px1 $py1 $px2 $py2
+            set yr [expr {($py1 + $py2) / 2.0}]
+            if {$px2 < $x($net)} {
+                macro_wire $net m1 $px2 $py1 [expr {$x($net) + 0.2}] $py2
+            }
+            macro_tap $net $x($net) $yr
+            lappend taps($net) $yr
         }
-    }
-    foreach {instance net px1 py1 px2 py2} $rails {
-        set yr [expr {($py1 + $py2) / 2.0}]
-        if {$px2 < $x($net)} {
-            macro_wire $net m1 $px2 $py1 [expr {$x($net) + 0.2}] $py2
-        }
-        macro_tap $net $x($net) $yr
-        lappend taps($net) $yr
     }
     lassign [macro_pin xcore/vdd] px1 py1 px2 py2
     set yr [expr {($py1 + $py2) / 2.0}]
