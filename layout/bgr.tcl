@@ -158,15 +158,16 @@ proc macro_draw {} {
     cellname create bgr
     load bgr
 
-    set gap 2.0
+    set space 2.0
+    set margin 1.2
     set pitch 0.8
-    set strap 2.0
+    set strap 1.6
 
     # PLACEMENT
     lassign [macro_place bgr_ctat xctat 0 0] - - ctat_x2 ctat_y2
-    lassign [macro_place bgr_ptat xptat 0 [expr {$ctat_y2 + $gap}]] - ptat_y1 ptat_x2 ptat_y2
+    lassign [macro_place bgr_ptat xptat 0 [expr {$ctat_y2 + $space}]] - ptat_y1 ptat_x2 ptat_y2
     set column [expr {max($ctat_x2, $ptat_x2)}]
-    set x0 [expr {$column + $gap}]
+    set x0 [expr {$column + $margin}]
     set x(vss) [expr {$x0 + $strap / 2.0}]
     set x(vdd) [expr {$x(vss) + $strap + 0.5}]
     set shield_left [expr {$x(vdd) + $strap / 2.0 + 0.8}]
@@ -176,15 +177,15 @@ proc macro_draw {} {
         incr index [expr {$net eq "vref" ? 2 : 1}]
     }
     set shield_right [expr {$x(vref) + $pitch}]
-    set xcore [expr {$x([lindex $macro_tracks end]) + $gap}]
+    set xcore [expr {$x([lindex $macro_tracks end]) + $margin}]
     lassign [macro_place bgr_core xcore $xcore 0] - - core_x2 core_y2
-    set ychannel [expr {max($ptat_y2, $core_y2) + $gap}]
+    set ychannel [expr {max($ptat_y2, $core_y2) + $margin}]
     set index 0
     foreach net $macro_top_nets {
         set y($net) [expr {$ychannel + $pitch * $index}]
         incr index
     }
-    set ybias [expr {$y([lindex $macro_top_nets end]) + $gap}]
+    set ybias [expr {$y([lindex $macro_top_nets end]) + $margin}]
     lassign [macro_place bgr_bias xbias 0 $ybias] - - bias_x2 bias_y2
     set width [expr {max($core_x2, $bias_x2)}]
 
