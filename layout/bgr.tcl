@@ -279,7 +279,7 @@ proc macro_draw {} {
     }
 
     # SUPPLY
-    # Every leaf's metal1 rails run on into the channel to a stack onto the straps; the core's vdd
+    # Every leaf's metal1 rails run on into the channel to a stack onto the straps.  The core's vdd
     # rail is at its bottom and its vss strap down its left edge.
     foreach instance {xctat xptat xbias} {
         foreach net {vdd vss} {
@@ -297,11 +297,10 @@ proc macro_draw {} {
     macro_wire vdd m1 [expr {$x(vdd) - 0.2}] $py1 $px1 $py2
     macro_tap vdd $x(vdd) $yr
     lappend taps(vdd) $yr
-    lassign [macro_pin xcore/vss] px1 py1 px2 py2
-    set yr 100.0
-    macro_wire vss m1 [expr {$x(vss) - 0.2}] [expr {$yr - 0.24}] $px2 [expr {$yr + 0.24}]
-    macro_tap vss $x(vss) $yr
-    lappend taps(vss) $yr
+    # the core's vss strap takes bgr_ptat's vss rail on across the channel
+    lassign [macro_pin xcore/vss] - - px2 -
+    lassign [macro_pin xptat/vss] - py1 - py2
+    macro_wire vss m1 $x(vss) $py1 $px2 $py2
     lappend taps(vss) [expr {$strap / 2.0}]
     lappend taps(vdd) [expr {$bias_y2 - $strap / 2.0}]
     foreach net {vss vdd} {

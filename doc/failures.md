@@ -201,3 +201,35 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     startup from 61.9 to 70.1 µs, startup_bias from 6.6 to 14.9 µs, dip_recovery from 56.8 to
     87.9 µs, and Vref peaked at up to 1.72 V after a dip instead of 1.47 V. Not adopted: the
     chains stay at three devices, and the supply-current budget stays open (entry 34).
+36. **LVS compared the summed length of a resistor string.** The first drawn bias, PTAT and CTAT
+    blocks held each long schematic resistor (R_B at l = 614 µm, R_DG at 1060.7 µm and so on) as a
+    string of shorter bars of the same resistance. `signoff run` on each block failed LVS: it
+    merges series resistors and compares their summed length, which is shorter in the drawing
+    because every bar carries its own heads (for R_B 601.8 against 614 µm). Fix: every string is
+    written in the schematic as the drawn units, each of (R_total/N − heads)/ρ, with its
+    parameters (lrc, rz, kp, kc, w3, rsc) still in the expressions, so the schematic's resistance
+    is unchanged and LVS matches.
+37. **The drawn β multiplier ran 5 % below the schematic.** The bias block's own row printed
+    0.224 µA at tt against 0.236 µA on the schematic, and the first 0.2 to 0.3 µA window failed at
+    ss_cold (0.1989 µA). Cause: the kit models the schematic's single wide devices (mn2 256/8)
+    differently from the drawn 16/8 fingers; a schematic split into the same fingers gives the
+    extraction's 0.2244 µA. Fix: none needed in the circuit (start-up 60.0 against 52.2 µs at tt).
+    The row's window is taken from I_B = n·V_T·ln 8/R_B with n from 1.2 to 1.4 over the kit's
+    res_high_po corners: 0.19 to 0.31 µA.
+38. **The kit's MIM generator shorted top plates to vss.** In the PTAT block's first C_C array
+    LVS found two capacitor groups. Cause: with its default bconnect 1 the generator draws
+    bottom-plate metal4 strips along each column and joins top plates only within a column; the
+    metal4 lead-out crossed a bottom strip. Fix: bconnect 0, metal4 bars across the gaps joining
+    the columns' top plates, and the bottom plates joined on metal3. In the CTAT block the
+    generator's bounding box was 0.6 µm off its geometry, and the top-plate stubs missed the
+    joining bar at first (four separate capacitors in LVS); offsets were measured from the GDS.
+39. **A via3 painted at its cut size left C_C open.** The PTAT block's R_Z reached C_C through a
+    via3 drawn 0.2 µm square, which Magic wrote with no cut, so LVS found C_C open; the CTAT
+    block's oc met the same. Cause: Magic's contact types are drawn at the cut plus its metal
+    enclosure. Fix: via3 painted 0.32 µm square (0.4 µm in the CTAT block).
+40. **Magic dropped the resistor marker when it wrote a cell twice.** The first macro script
+    sourced each block's script and then wrote the macro's GDS: DRC failed on rpm.1a and LVS read
+    31 resistors as res_generic_po. Cause: a cell that Magic has already written to one GDS file
+    in a session is written again without its rpm layer (86/20); the blocks' scripts write their
+    own GDS first. Fix: the macro reads the four blocks' GDS with `gds readonly true`, so they
+    are written back exactly as drawn.
