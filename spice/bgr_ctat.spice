@@ -177,9 +177,10 @@ xrsm_25 rsm_24 rsm_25 vss sky130_fd_pr__res_high_po w=1.41 l={(rsc*(1+w3/32)/27-
 xrsm_26 rsm_25 rsm_26 vss sky130_fd_pr__res_high_po w=1.41 l={(rsc*(1+w3/32)/27-277.9)/230.3}
 xrsm_27 rsm_26 sm vss sky130_fd_pr__res_high_po w=1.41 l={(rsc*(1+w3/32)/27-277.9)/230.3}
 xmmc gc vbc dm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* the copy to vcd (I_C) and Q3's copy (K_3 = w3/32, same L) share one source node and one
-* resistor sized for both currents, so I_3/I_C is their width ratio at every temperature.
-* w3 = 2.8 gives each of Q3's eight units a Q1 unit's current at 27 C
+* the copy to vcd (I_C) and Q3's copy (K_3, same L) share one source node and one resistor sized
+* for both currents, so I_3/I_C is set by the two devices alone.  The narrow 2.8 um device carries
+* 1.16 to 1.23 times w3/32 of the copy's current (27 C, three corners, bgr_ctat bench), which the
+* choice of w3 includes: it gives each of Q3's eight units a Q1 unit's current at 27 C
 xmd dd gc sd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm3 d3 gc sd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l=16 ad={0.29*w3} as={0.29*w3} pd={2*w3+0.58} ps={2*w3+0.58}
 xrsd_1 vdd rsd_1 vss sky130_fd_pr__res_high_po w=1.41 l={(rsc/25-277.9)/230.3}
