@@ -98,12 +98,16 @@ proc ptat_gatestub {kind x y w l yto} {
     return $xc
 }
 
-# a dummy's strips and lower gate bar tied in metal1 down to a rail or tap at yrail
+# a dummy's strips and nearer gate bar tied in metal1 to a rail or tap at yrail, below or above
 proc ptat_dummy {kind x y w yrail} {
     set s0 [ptat_strip $kind $x 1 0]
     set s1 [ptat_strip $kind $x 1 1]
-    set top [expr {[lindex [ptat_stripy $kind $y $w] 0] + 0.1}]
-    draw_rect m1 [expr {$s0 - 0.115}] $yrail [expr {$s1 + 0.115}] $top
+    lassign [ptat_stripy $kind $y $w] lo hi
+    if {$yrail < $lo} {
+        draw_rect m1 [expr {$s0 - 0.115}] $yrail [expr {$s1 + 0.115}] [expr {$lo + 0.1}]
+    } else {
+        draw_rect m1 [expr {$s0 - 0.115}] [expr {$hi - 0.1}] [expr {$s1 + 0.115}] $yrail
+    }
 }
 
 # RESISTOR GEOMETRY
@@ -156,9 +160,10 @@ proc ptat_seq {a b} {
 # BLOCK
 # From the bottom: vss rail, the CS stage and its replica (NMOS row), the copies' source
 # resistors in two rows with R_Z, R_S and R_REP beside them, the start-up and power-down devices,
-# then the n-well with the copy row, the cascode row and the vdd rail.  C_C lies over the NMOS
-# row and the source resistors.  Row buses run in metal2 and cross rows on metal3 columns; under
-# the MIM only metal1 and metal2 are used.
+# then the n-well with the copy row and the cascodes.  The cascodes sit two on each side of P,
+# whose finger is taller than the others.  C_C lies over the NMOS row and the source resistors.
+# Row buses run in metal2 and cross rows on metal3 columns; under the MIM only metal1 and metal2
+# are used.
 
 proc ptat_draw {} {
     if {[cellname list exists bgr_ptat] ne "0"} {
@@ -168,37 +173,52 @@ proc ptat_draw {} {
     load bgr_ptat
 
     set width 125.0
-    set height 141.6
     set pfet sky130_fd_pr__pfet_01v8_lvt
     set nfet sky130_fd_pr__nfet_01v8_lvt
     set pfets sky130_fd_pr__pfet_01v8
     set nfets sky130_fd_pr__nfet_01v8
+
+    # VERTICAL PLAN
+    set ytap_n 24.5
+    set yr1 25.25
+    set unit 25.035
+    set rowh [expr {$unit + 4.165}]
+    set ytrack0 [expr {$yr1 + $rowh + 0.3}]
+    set yr2 [expr {$ytrack0 + 1.5 + 0.27}]
+    set ywell [expr {$yr2 + $rowh + 0.6}]
+    set ytap_w [expr {$ywell + 0.6}]
+    set yc [expr {$ytap_w + 1.1}]
+    set wk 12.8
+    set ytap_c [expr {$yc + 17.33}]
+    set yk [expr {$yc + 17.66}]
+    set height [expr {$yk + $wk + 3.3}]
+    set ytap_s [expr {$yr1 + 30.8}]
+    set ys [expr {$ytap_s + 1.5}]
+    set ytracks [expr {$ys + 10.0}]
+    set yp [expr {$ytracks + 4.2 + 2.8}]
 
     # RAILS AND TAPS
     draw_rect m1 0 0 $width 1.6
     ptat_tap psub 0.3 [expr {$width - 0.3}] 0.8
     draw_rect m1 0 [expr {$height - 1.6}] $width $height
     ptat_tap nsub 0.8 [expr {$width - 0.8}] [expr {$height - 0.8}]
-    set ytap_n 24.5
     ptat_tap psub 1.8 [expr {$width - 0.8}] $ytap_n
     # vss reaches the tap above the NMOS row up both edges; the rail itself carries no vias
     draw_rect m1 0.3 0 1.1 [expr {$ytap_n + 0.24}]
     draw_rect m1 0.3 [expr {$ytap_n - 0.24}] 1.8 [expr {$ytap_n + 0.24}]
     draw_rect m1 123.9 0 124.7 [expr {$ytap_n + 0.24}]
-    set ytap_s 58.5
     ptat_tap psub 85.3 [expr {$width - 0.8}] $ytap_s
-    set ytap_w 91.5
-    set ytap_c 121.2
     ptat_tap nsub 0.8 [expr {$width - 0.8}] $ytap_w
-    ptat_tap nsub 0.8 [expr {$width - 0.8}] $ytap_c
-    draw_rect nwell 0.3 90.9 [expr {$width - 0.3}] $height
-    draw_rect nwell 87.3 79.5 [expr {$width - 0.3}] 91.0
+    # The copy fingers are 16 um tall, so a tap below them alone leaves their tops out of
+    # LU.3's 15 um reach: a second tap, split around P's finger, runs along their tops.
+    ptat_tap nsub 0.8 53.6 $ytap_c
+    ptat_tap nsub 71.4 [expr {$width - 0.8}] $ytap_c
+    draw_rect nwell 0.3 $ywell [expr {$width - 0.3}] $height
+    draw_rect nwell 87.3 [expr {$yp - 1.3}] [expr {$width - 0.3}] [expr {$ywell + 0.1}]
 
     # vdd runs down both edges of the n-well, and down the left edge to the resistors' vdd line
-    set yvdd 25.4
-    draw_rect m1 0.3 [expr {$yvdd - 0.2}] 1.1 $height
+    draw_rect m1 0.3 [expr {$ytap_n + 0.4}] 1.1 $height
     draw_rect m1 [expr {$width - 1.0}] [expr {$ytap_w - 0.24}] [expr {$width - 0.3}] $height
-    draw_rect m1 0.3 [expr {$yvdd - 0.2}] 86.0 [expr {$yvdd + 0.2}]
 
     # NMOS ROW
     # mcs (10 fingers of 20/8) and its replica mrep (4 fingers), a dummy at each end
@@ -247,31 +267,39 @@ proc ptat_draw {} {
     draw_via2 $column(nrr) $bus(nrr)
     draw_via2 $column(nrep) $bus(nrep)
 
+    # START-UP TRACKS
+    # metal2, 0.6 um apart, over the start-up row
+    set index 0
+    foreach net {sleep nrep va su gp vb ao vref} {
+        set track($net) [expr {$ytracks + 0.6 * $index}]
+        incr index
+    }
+
     # ao: mcs gates along the top, on to the right edge in metal2
     ptat_gatebar n 3.94 $yn $wn 8 10 t
     set yao [ptat_gatey n $yn $wn t]
     draw_via1 86.5 $yao
     ptat_hwire m2 $yao 86.5 [expr {$width - 0.16}]
     draw_via2 $column(ao) $yao
-    ptat_vwire m3 $column(ao) $yao 76.0 0.4
-    ptat_vwire m3 $column(nrep) $bus(nrep) 71.0 0.4
+    ptat_vwire m3 $column(ao) $yao $track(ao) 0.4
+    ptat_vwire m3 $column(nrep) $bus(nrep) $track(nrep) 0.4
 
     # SOURCE RESISTORS
     # 1.41/25.035 units: 19 for each of rsm, rsa, rsb and 23 for rsp (the ratio 1.2072 within
-    # 0.3 %).  Row 1 holds runs of 9, 9, 9 and 11 units entered from the vdd line below, row 2
-    # runs of 10, 10, 10 and 12 that end at the bottom; the rows are each other's turned image,
-    # so the four strings share their centroid.  Runs are joined across the gap between rows.
-    set unit 25.035
-    set row1 [ptat_array xrs1 2.0 26.3 sky130_fd_pr__res_high_po_1p41 1.41 $unit 44]
-    set row2 [ptat_array xrs2 2.0 59.3 sky130_fd_pr__res_high_po_1p41 1.41 $unit 44]
+    # 0.3 %).  Row 1 holds runs of 9, 9, 9 and 11 units entered from the vdd line along its
+    # bottom heads, row 2 runs of 10, 10, 10 and 12 that end at the bottom; the rows are each
+    # other's turned image, so the four strings share their centroid.  Runs are joined on metal2
+    # tracks in the gap between rows.
+    set row1 [ptat_array xrs1 2.0 $yr1 sky130_fd_pr__res_high_po_1p41 1.41 $unit 44]
+    set row2 [ptat_array xrs2 2.0 $yr2 sky130_fd_pr__res_high_po_1p41 1.41 $unit 44]
+    set yvdd [ptat_heady $row1 b]
     set runs1 {b {3 11} p {12 22} a {31 23} m {40 32}}
     set runs2 {m {10 1} a {20 11} p {21 32} b {33 42}}
-    set tracks {m 56.3 a 57.0 p 57.7 b 58.4}
+    set tracks [dict create m $ytrack0 a [expr {$ytrack0 + 0.5}] p [expr {$ytrack0 + 1.0}] b [expr {$ytrack0 + 1.5}]]
     foreach {net ends} $runs1 {
         lassign $ends first last
         ptat_run $row1 [ptat_seq $first $last] b
-        set x [ptat_bar $row1 $first]
-        draw_rect m1 [expr {$x - 0.3}] [expr {$yvdd - 0.2}] [expr {$x + 0.3}] [expr {[ptat_heady $row1 b] - 0.9}]
+        draw_via1 [ptat_bar $row1 $first] $yvdd
         set exit1($net) [ptat_bar $row1 $last]
     }
     foreach {net ends} $runs2 {
@@ -300,12 +328,15 @@ proc ptat_draw {} {
     ptat_strap $row1 41 43 b
     set x [expr {[ptat_bar $row1 43] + 0.655}]
     draw_rect m1 [expr {$x - 0.3}] [expr {$yvdd - 0.2}] $x [ptat_heady $row2 t]
+    draw_via1 0.7 $yvdd
+    draw_via1 [expr {$x - 0.16}] $yvdd
+    ptat_hwire m2 $yvdd 0.7 [expr {$x - 0.16}] 0.4
 
     # R_Z, R_S AND R_REP
     # each string is entered and left at its bottom heads
-    set rz [ptat_array xrz 88.0 26.3 sky130_fd_pr__res_high_po_0p69 0.69 25.425 16]
-    set rs [ptat_array xrs 106.84 26.3 sky130_fd_pr__res_high_po_0p69 0.69 23.835 4]
-    set rrep [ptat_array xrrep 111.64 26.3 sky130_fd_pr__res_high_po_0p69 0.69 23.935 10]
+    set rz [ptat_array xrz 88.0 $yr1 sky130_fd_pr__res_high_po_0p69 0.69 25.425 16]
+    set rs [ptat_array xrs 106.84 $yr1 sky130_fd_pr__res_high_po_0p69 0.69 23.835 4]
+    set rrep [ptat_array xrrep 111.64 $yr1 sky130_fd_pr__res_high_po_0p69 0.69 23.935 10]
     ptat_run $rz [ptat_seq 0 15] b
     ptat_run $rs [ptat_seq 0 3] b
     ptat_run $rrep [ptat_seq 0 9] b
@@ -353,15 +384,6 @@ proc ptat_draw {} {
     # START-UP AND POWER-DOWN NMOS
     # One row of single-finger devices over a vss tap; vss sources go down to the tap and every
     # other strip or gate goes up a metal1 leg to its net's metal2 track.
-    set ys 60.0
-    set track(sleep) 70.0
-    set track(nrep) 71.0
-    set track(va) 72.0
-    set track(su) 73.0
-    set track(gp) 74.0
-    set track(vb) 75.0
-    set track(ao) 76.0
-    set track(vref) 78.0
     set smalls {
         xmoffva 85.6 0.42 4 vss va sleep
         xmoffvb 91.38 0.42 4 vss vb sleep
@@ -400,45 +422,49 @@ proc ptat_draw {} {
     # START-UP AND POWER-DOWN PMOS
     # In the n-well's tongue: moffg on top, then the pull-up chain mpu1 to mpu3, mpu2 flipped so
     # that each drain meets the next source at the same end.
-    ptat_place xmoffg 112.0 88.3 $pfets w 0.42 l 1 nf 1 guard 0
-    ptat_leg p 112.0 88.3 0.42 1 0 l $ytap_w
-    set yrun [ptat_gatey p 88.3 0.42 t]
+    set ymoffg [expr {$yp + 7.5}]
+    ptat_place xmoffg 112.0 $ymoffg $pfets w 0.42 l 1 nf 1 guard 0
+    ptat_leg p 112.0 $ymoffg 0.42 1 0 l $ytap_w
+    set yrun [ptat_gatey p $ymoffg 0.42 t]
     set xgate [ptat_gatex p 112.0 1 0]
     draw_via1 $xgate $yrun
     ptat_hwire m2 $yrun $xgate 122.3
     ptat_vwire m2 122.3 $yrun [expr {$height - 0.16}]
     set xd [ptat_strip p 112.0 1 1]
-    set yd [expr {88.3 + 0.71}]
+    set yd [expr {$ymoffg + 0.71}]
     draw_via1 $xd $yd
     ptat_hwire m2 $yd $xd $column(gp)
     draw_via2 $column(gp) $yd
 
-    ptat_place xmpu1 88.3 85.8 $pfets w 0.42 l 20 nf 1 guard 0
-    ptat_place xmpu2 88.3 83.3 $pfets w 0.42 l 20 nf 1 guard 0
+    set y1 [expr {$yp + 5.0}]
+    set y2 [expr {$yp + 2.5}]
+    set y3 $yp
+    ptat_place xmpu1 88.3 $y1 $pfets w 0.42 l 20 nf 1 guard 0
+    ptat_place xmpu2 88.3 $y2 $pfets w 0.42 l 20 nf 1 guard 0
     select cell xmpu2
     sideways
-    move to 88.3 83.3
+    move to 88.3 $y2
     select clear
-    ptat_place xmpu3 88.3 80.8 $pfets w 0.42 l 20 nf 1 guard 0
-    ptat_leg p 88.3 85.8 0.42 20 0 l $ytap_w
-    ptat_leg p 88.3 85.8 0.42 20 1 r 83.9
-    ptat_leg p 88.3 83.3 0.42 20 1 r 86.5
-    ptat_leg p 88.3 83.3 0.42 20 0 l 81.4
-    ptat_leg p 88.3 80.8 0.42 20 0 l 84.0
+    ptat_place xmpu3 88.3 $y3 $pfets w 0.42 l 20 nf 1 guard 0
+    ptat_leg p 88.3 $y1 0.42 20 0 l $ytap_w
+    ptat_leg p 88.3 $y1 0.42 20 1 r [expr {$yp + 3.1}]
+    ptat_leg p 88.3 $y2 0.42 20 1 r [expr {$yp + 5.7}]
+    ptat_leg p 88.3 $y2 0.42 20 0 l [expr {$yp + 0.6}]
+    ptat_leg p 88.3 $y3 0.42 20 0 l [expr {$yp + 3.2}]
     set xgate [ptat_gatex p 88.3 20 0]
-    set y [ptat_gatey p 85.8 0.42 t]
+    set y [ptat_gatey p $y1 0.42 t]
     draw_via1 $xgate $y
     ptat_hwire m2 $y $xgate $column(sleep)
     ptat_vwire m2 $column(sleep) $track(sleep) [expr {$height - 0.16}]
-    foreach ygate {83.3 80.8} {
+    foreach ygate [list $y2 $y3] {
         set y [ptat_gatey p $ygate 0.42 t]
         draw_via1 $xgate $y
         ptat_hwire m2 $y $xgate $column(vss)
         draw_via2 $column(vss) $y
     }
-    ptat_vwire m3 $column(vss) $ytap_s [ptat_gatey p 83.3 0.42 t] 0.4
+    ptat_vwire m3 $column(vss) $ytap_s [ptat_gatey p $y2 0.42 t] 0.4
     set xd [ptat_strip p 88.3 20 1]
-    set yd [expr {80.8 + 0.71}]
+    set yd [expr {$y3 + 0.71}]
     draw_via1 $xd $yd
     ptat_hwire m2 $yd $xd $column(su)
     draw_via2 $column(su) $yd
@@ -447,7 +473,6 @@ proc ptat_draw {} {
     # COPY ROW
     # 16/16 fingers, M A B P B A M with P (26.51/16, kp = 0.8284) alone at the centre, so all
     # four share one centroid; dummies of 16/1 at the ends.  Gates join along the bottom.
-    set yc 92.6
     set x 1.27
     set fingers {d m a b p b a m d}
     set sbus {m 2.0 a 3.8 b 5.6 p 7.4}
@@ -478,8 +503,8 @@ proc ptat_draw {} {
     draw_rect m1 3.7 [expr {$yc + 0.065}] 121.3 [expr {$yc + 0.295}]
     ptat_stack $column(gp) [expr {$yc + 0.18}]
 
-    # sources down metal3 to the channel over row 2, then metal2 to the strings' ends
-    set ychannel 89.7
+    # sources up metal2 over row 2 to a channel above the MIM, then metal3 to their buses
+    set ychannel [expr {$yc + 1.0}]
     foreach net {m a b p} {
         set y [expr {$yc + [dict get $sbus $net]}]
         set xs1 [concat $strips($net,s) $source($net)]
@@ -490,30 +515,31 @@ proc ptat_draw {} {
         ptat_vwire m2 $source($net) [ptat_heady $row2 b] $ychannel
     }
 
-    # CASCODE ROW
-    # 64/4 as four fingers of 16/4 each, sources on a metal2 bar at +4, drains on their own bars
-    set yk 122.3
-    set xk {mmc 3.21 mac 21.02 mbc 38.83 mpc 56.64}
+    # CASCODES
+    # 64/4 as five fingers of 12.8/4 each, mmc and mac left of P, mbc and mpc right of it, over
+    # the shorter copy fingers; dummies of 12.8/1 at the row's ends.  Sources on a metal2 bar
+    # near the bottom, drains on their own bars above it.
+    set xk {mmc 3.21 mac 26.0 mbc 72.5 mpc 95.5}
     set copy {mmc m mac a mbc b mpc p}
     set drain {mmc gp mac va mbc vb mpc vref}
-    set ydrain {mmc 8.0 mac 10.0 mbc 12.0 mpc 14.0}
-    set rise {mmc 19.0 mac 37.6 mbc 55.0 mpc 72.0}
-    ptat_place xdk0 1.27 $yk $pfet w 16 l 1 nf 1 guard 0
-    ptat_place xdk1 74.45 $yk $pfet w 16 l 1 nf 1 guard 0
-    ptat_dummy p 1.27 $yk 16 $ytap_c
-    ptat_dummy p 74.45 $yk 16 $ytap_c
+    set ydrain {mmc 4.5 mac 6.5 mbc 8.5 mpc 10.5}
+    set rise {mmc 14.0 mac 37.0 mbc 84.0 mpc 107.0}
+    ptat_place xdk0 1.27 $yk $pfet w $wk l 1 nf 1 guard 0
+    ptat_place xdk1 121.79 $yk $pfet w $wk l 1 nf 1 guard 0
+    ptat_dummy p 1.27 $yk $wk [expr {$height - 1.6}]
+    ptat_dummy p 121.79 $yk $wk [expr {$height - 1.6}]
+    set ysrc [expr {$yk + 1.5}]
     foreach {name x} $xk {
-        ptat_place x$name $x $yk $pfet w 16 l 4 nf 4 guard 0
-        set ysrc [expr {$yk + 4.0}]
+        ptat_place x$name $x $yk $pfet w $wk l 4 nf 5 guard 0
         set yd [expr {$yk + [dict get $ydrain $name]}]
         foreach k {0 2 4} {
             draw_via1 [ptat_strip p $x 4 $k] $ysrc
         }
-        foreach k {1 3} {
+        foreach k {1 3 5} {
             draw_via1 [ptat_strip p $x 4 $k] $yd
         }
         ptat_hwire m2 $ysrc [ptat_strip p $x 4 0] [ptat_strip p $x 4 4]
-        set xend [expr {[ptat_strip p $x 4 3] + 1.0}]
+        set xend [expr {[ptat_strip p $x 4 5] + 1.0}]
         ptat_hwire m2 $yd [ptat_strip p $x 4 1] [expr {$xend + 0.2}]
         draw_via2 $xend $yd
         set net [dict get $drain $name]
@@ -530,10 +556,17 @@ proc ptat_draw {} {
         draw_via2 $xr $y
         draw_via2 $xr $ysrc
         ptat_vwire m3 $xr $y $ysrc 0.4
+
+        # gates along the top
+        ptat_gatebar p $x $yk $wk 4 5 t
     }
-    set yvbc [ptat_gatey p $yk 16 t]
-    draw_rect m1 3.7 [expr {$yvbc - 0.115}] 73.96 [expr {$yvbc + 0.115}]
+    set yvbc [ptat_gatey p $yk $wk t]
+    foreach {x1 x2} {3.21 48.1 72.5 117.6} {
+        draw_rect m1 [expr {$x1 + 0.49}] [expr {$yvbc - 0.115}] [expr {$x2 - 0.49}] [expr {$yvbc + 0.115}]
+    }
     draw_via1 40.0 $yvbc
+    draw_via1 80.0 $yvbc
+    ptat_hwire m2 $yvbc 40.0 80.0
     ptat_vwire m2 40.0 $yvbc [expr {$height - 0.16}]
 
     # PORTS
@@ -543,10 +576,13 @@ proc ptat_draw {} {
     port use ground
     draw_pin vbc m2 39.84 [expr {$height - 0.32}] 40.16 $height 3
     draw_pin ao m2 [expr {$width - 0.32}] [expr {$yao - 0.16}] $width [expr {$yao + 0.16}] 4
+    # va and vb leave their columns below their tracks, so the three pins stand 4.5 um apart
     set index 5
-    foreach net {va vb vref} {
-        ptat_hwire m3 $track($net) $column($net) [expr {$width - 0.2}] 0.4
-        draw_pin $net m3 [expr {$width - 0.4}] [expr {$track($net) - 0.2}] $width [expr {$track($net) + 0.2}] $index
+    foreach net {va vb vref} drop {9.0 4.5 0.0} {
+        set y [expr {$track(vref) - $drop}]
+        ptat_vwire m3 $column($net) $y $track($net) 0.4
+        ptat_hwire m3 $y $column($net) [expr {$width - 0.2}] 0.4
+        draw_pin $net m3 [expr {$width - 0.4}] [expr {$y - 0.2}] $width [expr {$y + 0.2}] $index
         incr index
     }
     draw_pin sleep m2 [expr {$column(sleep) - 0.16}] [expr {$height - 0.32}] [expr {$column(sleep) + 0.16}] $height 8
