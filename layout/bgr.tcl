@@ -30,32 +30,6 @@ proc macro_stack {x y} {
     macro_via3 $x $y
 }
 
-# an instance of cell with its bounding box's lower-left at (x, y); returns the bounding box
-proc macro_place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell
-    identify $name
-    select cell $name
-    move to [format %.3f $x] [format %.3f $y]
-    select cell $name
-    set bbox [box values]
-    select clear
-    return $bbox
-}
-
-# a subcell's pin rectangle in the macro's coordinates
-
-proc macro_pin {name} {
-    box values 0 0 0 0
-    findlabel $name
-    set pin [box values]
-    if {$pin eq {0 0 0 0}} {
-        error "bgr: no pin $name"
-    }
-    return $pin
-}
-
-
 # Shapes drawn by the router, kept to refuse two nets on one layer where they would touch:
 # {net layer x1 y1 x2 y2}
 set macro_shapes {}
@@ -164,8 +138,8 @@ proc macro_draw {} {
     set strap 1.6
 
     # PLACEMENT
-    lassign [macro_place bgr_ctat xctat 0 0] - - ctat_x2 ctat_y2
-    lassign [macro_place bgr_ptat xptat 0 [expr {$ctat_y2 + $space}]] - ptat_y1 ptat_x2 ptat_y2
+    lassign [draw_place bgr_ctat xctat 0 0] - - ctat_x2 ctat_y2
+    lassign [draw_place bgr_ptat xptat 0 [expr {$ctat_y2 + $space}]] - ptat_y1 ptat_x2 ptat_y2
     set column [expr {max($ctat_x2, $ptat_x2)}]
     set x0 [expr {$column + $margin}]
     set x(vss) [expr {$x0 + $strap / 2.0}]
@@ -178,7 +152,7 @@ proc macro_draw {} {
     }
     set shield_right [expr {$x(vref) + $pitch}]
     set xcore [expr {$x([lindex $macro_tracks end]) + $margin}]
-    lassign [macro_place bgr_core xcore $xcore 0] - - core_x2 core_y2
+    lassign [draw_place bgr_core xcore $xcore 0] - - core_x2 core_y2
     set ychannel [expr {max($ptat_y2, $core_y2) + $margin}]
     set index 0
     foreach net $macro_top_nets {
@@ -186,14 +160,14 @@ proc macro_draw {} {
         incr index
     }
     set ybias [expr {$y([lindex $macro_top_nets end]) + $margin}]
-    lassign [macro_place bgr_bias xbias 0 $ybias] - - bias_x2 bias_y2
+    lassign [draw_place bgr_bias xbias 0 $ybias] - - bias_x2 bias_y2
     set width [expr {max($core_x2, $bias_x2)}]
 
     # CENTRE CHANNEL
     # Each pin is joined to its net's track by metal2 at the pin's height.
     foreach {instance pins} $macro_right {
         foreach {port net} $pins {
-            set pin [macro_pin $instance/$port]
+            set pin [draw_find $instance/$port]
             lassign $pin px1 py1 px2 py2
             set yp [expr {($py1 + $py2) / 2.0}]
             if {[macro_layer $instance/$port] eq "m3"} {
@@ -207,7 +181,7 @@ proc macro_draw {} {
         }
     }
     foreach {port net} $macro_core_left {
-        set pin [macro_pin xcore/$port]
+        set pin [draw_find xcore/$port]
         lassign $pin px1 py1 px2 py2
         set yp [expr {($py1 + $py2) / 2.0}]
         if {[macro_layer xcore/$port] eq "m3"} {
@@ -230,7 +204,7 @@ proc macro_draw {} {
 
     # vref's shields, tied by metal2 across the vdd strap to a stack on the vss strap, above the
     # bottom rails
-    lassign [macro_pin xctat/vss] - - - py2
+    lassign [draw_find xctat/vss] - - - py2
     set ytie [expr {$py2 + 1.0}]
     set vref_top [tcl::mathfunc::max {*}$ends(vref)]
     foreach xs [list $shield_left $shield_right] {
@@ -247,7 +221,7 @@ proc macro_draw {} {
         macro_via2 $net $x($net) $y($net)
         foreach {port pnet} $macro_bottom_pins {
             if {$pnet ne $net} continue
-            lassign [macro_pin xbias/$port] px1 py1 px2 py2
+            lassign [draw_find xbias/$port] px1 py1 px2 py2
             set xp [expr {($px1 + $px2) / 2.0}]
             set ystub [expr {$py1 - 0.3}]
             if {[macro_layer xbias/$port] eq "m2"} {
@@ -263,7 +237,7 @@ proc macro_draw {} {
         foreach {instance pins} $macro_top_pins {
             foreach {port pnet} $pins {
                 if {$pnet ne $net} continue
-                lassign [macro_pin $instance/$port] px1 py1 px2 py2
+                lassign [draw_find $instance/$port] px1 py1 px2 py2
                 set xp [expr {($px1 + $px2) / 2.0}]
                 set ystub [expr {$py2 + 0.3}]
                 if {[macro_layer $instance/$port] eq "m2"} {
@@ -283,7 +257,7 @@ proc macro_draw {} {
     # rail is at its bottom and its vss strap down its left edge.
     foreach instance {xctat xptat xbias} {
         foreach net {vdd vss} {
-            lassign [macro_pin $instance/$net] px1 py1 px2 py2
+            lassign [draw_find $instance/$net] px1 py1 px2 py2
             set yr [expr {($py1 + $py2) / 2.0}]
             if {$px2 < $x($net)} {
                 macro_wire $net m1 $px2 $py1 [expr {$x($net) + 0.2}] $py2
@@ -292,14 +266,14 @@ proc macro_draw {} {
             lappend taps($net) $yr
         }
     }
-    lassign [macro_pin xcore/vdd] px1 py1 px2 py2
+    lassign [draw_find xcore/vdd] px1 py1 px2 py2
     set yr [expr {($py1 + $py2) / 2.0}]
     macro_wire vdd m1 [expr {$x(vdd) - 0.2}] $py1 $px1 $py2
     macro_tap vdd $x(vdd) $yr
     lappend taps(vdd) $yr
     # the core's vss strap takes bgr_ptat's vss rail on across the channel
-    lassign [macro_pin xcore/vss] - - px2 -
-    lassign [macro_pin xptat/vss] - py1 - py2
+    lassign [draw_find xcore/vss] - - px2 -
+    lassign [draw_find xptat/vss] - py1 - py2
     macro_wire vss m1 $x(vss) $py1 $px2 $py2
     lappend taps(vss) [expr {$strap / 2.0}]
     lappend taps(vdd) [expr {$bias_y2 - $strap / 2.0}]
@@ -317,9 +291,9 @@ proc macro_draw {} {
     port use ground
     draw_pin vref m3 [expr {$x(vref) - 0.2}] 0 [expr {$x(vref) + 0.2}] 0.4 3
     for {set k 0} {$k < 8} {incr k} {
-        draw_pin t$k m2 {*}[macro_pin xcore/t$k] [expr {4 + $k}]
+        draw_pin t$k m2 {*}[draw_find xcore/t$k] [expr {4 + $k}]
     }
-    draw_pin pd [macro_layer xbias/pd] {*}[macro_pin xbias/pd] 12
+    draw_pin pd [macro_layer xbias/pd] {*}[draw_find xbias/pd] 12
 
     select clear
     box values 0 0 0 0

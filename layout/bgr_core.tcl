@@ -24,30 +24,6 @@ proc core_move {name x y} {
     return $bbox
 }
 
-# instance of cell, turned clockwise by angle, placed as by core_move
-proc core_place {cell name x y {angle 0}} {
-    box values 0 0 0 0
-    getcell $cell
-    identify $name
-    if {$angle != 0} {
-        select cell $name
-        clockwise $angle
-    }
-    return [core_move $name $x $y]
-}
-
-# a subcell's pin rectangle in the core's coordinates.  findlabel leaves the box where it was
-# when the label is missing, so the box is cleared first.
-proc core_pin {name} {
-    box values 0 0 0 0
-    findlabel $name
-    set pin [box values]
-    if {$pin eq {0 0 0 0}} {
-        error "bgr_core: no pin $name"
-    }
-    return $pin
-}
-
 # CORE
 # bgr_res sits at the bottom left and bgr_pnp, turned so that its pins face up, to its right.
 # bgr_amp spans both above a routing channel, and its inputs come down the left edge beside it.
@@ -71,13 +47,13 @@ proc core_draw {} {
     set column(va) 3.0
 
     # PLACEMENT
-    lassign [core_place bgr_res xres $xblocks 0] res_x1 res_y1 res_x2 res_y2
-    lassign [core_place bgr_pnp xpnp [expr {$res_x2 + 1.5}] 0 270] pnp_x1 pnp_y1 pnp_x2 pnp_y2
+    lassign [draw_place bgr_res xres $xblocks 0] res_x1 res_y1 res_x2 res_y2
+    lassign [draw_place bgr_pnp xpnp [expr {$res_x2 + 1.5}] 0 270] pnp_x1 pnp_y1 pnp_x2 pnp_y2
     set y [expr {$res_y2 - ($pnp_y2 - $pnp_y1)}]
     lassign [core_move xpnp $pnp_x1 $y] pnp_x1 pnp_y1 pnp_x2 pnp_y2
     set ychannel [expr {$res_y2 + 0.5}]
     set yamp [expr {$ychannel + $pitch * [llength $tracks] - 0.2}]
-    core_place bgr_amp xamp $xblocks $yamp
+    draw_place bgr_amp xamp $xblocks $yamp
 
     # CHANNEL
     # One metal3 track per net, reached by metal2 stubs from the pins below.  The amplifier's
@@ -88,12 +64,12 @@ proc core_draw {} {
         set track($net) [expr {$ychannel + $pitch * $index}]
         incr index
     }
-    set pins(vc) [list [core_pin xres/vc]]
-    set pins(vref) [list [core_pin xres/vref]]
-    set pins(va) [list [core_pin xres/va]]
-    set pins(e1) [list [core_pin xres/e1] [core_pin xpnp/e1]]
-    set pins(vb) [list [core_pin xpnp/vb]]
-    set pins(e3) [list [core_pin xpnp/e3]]
+    set pins(vc) [list [draw_find xres/vc]]
+    set pins(vref) [list [draw_find xres/vref]]
+    set pins(va) [list [draw_find xres/va]]
+    set pins(e1) [list [draw_find xres/e1] [draw_find xpnp/e1]]
+    set pins(vb) [list [draw_find xpnp/vb]]
+    set pins(e3) [list [draw_find xpnp/e3]]
     foreach net $tracks {
         set y $track($net)
         set xs {}
@@ -110,7 +86,7 @@ proc core_draw {} {
 
     # amplifier inputs: va, vb and e3 go on to the left edge as ports
     foreach net {e1 e3 vb va} {
-        lassign [core_pin xamp/$net] x1 y1 x2 y2
+        lassign [draw_find xamp/$net] x1 y1 x2 y2
         set y [expr {($y1 + $y2) / 2.0}]
         set x [expr {$net eq "e1" ? $column(e1) - 0.2 : 0}]
         draw_rect m2 $x $y1 $x2 $y2
@@ -120,24 +96,24 @@ proc core_draw {} {
     }
 
     # RAILS
-    lassign [core_pin xres/vss] x1 y1 x2 y2
+    lassign [draw_find xres/vss] x1 y1 x2 y2
     draw_rect m1 0 $y1 $x1 $y2
     set vss_bottom $y1
-    lassign [core_pin xamp/vss] x1 y1 x2 y2
+    lassign [draw_find xamp/vss] x1 y1 x2 y2
     draw_rect m1 0 $y1 $x1 $y2
     set vss_top $y2
     lassign $vss_strap x1 x2
     draw_rect m1 $x1 $vss_bottom $x2 $vss_top
 
     lassign $vdd_strap xv1 xv2
-    lassign [core_pin xres/vdd] x1 y1 x2 y2
+    lassign [draw_find xres/vdd] x1 y1 x2 y2
     draw_rect m1 0 $y1 $x1 $y2
     set vdd_rail [list 0 $y1 $x1 $y2]
     set vdd_bottom $y1
     foreach x [list [expr {$xv1 + 0.4}] [expr {$xv2 - 0.4}]] {
         draw_via1 $x [expr {($y1 + $y2) / 2.0}]
     }
-    lassign [core_pin xamp/vdd] x1 y1 x2 y2
+    lassign [draw_find xamp/vdd] x1 y1 x2 y2
     draw_rect m1 $xv1 $y1 $x1 $y2
     foreach x [list [expr {$xv1 + 0.4}] [expr {$xv2 - 0.4}]] {
         draw_via1 $x [expr {($y1 + $y2) / 2.0}]
@@ -154,8 +130,8 @@ proc core_draw {} {
     port use power
     draw_pin vss m1 0 $vss_bottom [lindex $vss_strap 1] $vss_top 2
     port use ground
-    draw_pin vbp m2 {*}[core_pin xamp/vbp] 3
-    draw_pin ao m3 {*}[core_pin xamp/ao] 4
+    draw_pin vbp m2 {*}[draw_find xamp/vbp] 3
+    draw_pin ao m3 {*}[draw_find xamp/ao] 4
     set index 5
     foreach net {va vb e3} {
         lassign $input($net) y1 y2
@@ -168,7 +144,7 @@ proc core_draw {} {
         incr index
     }
     for {set k 0} {$k < 8} {incr k} {
-        draw_pin t$k m2 {*}[core_pin xres/t$k] $index
+        draw_pin t$k m2 {*}[draw_find xres/t$k] $index
         incr index
     }
 

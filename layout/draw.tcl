@@ -37,3 +37,33 @@ proc draw_pin {name layer x1 y1 x2 y2 index} {
     label $name c $layer
     port make $index
 }
+
+# an instance of cell, turned clockwise by angle, with its bounding box's lower-left at (x, y);
+# returns the bounding box
+proc draw_place {cell name x y {angle 0}} {
+    box values 0 0 0 0
+    getcell $cell
+    identify $name
+    select cell $name
+    if {$angle != 0} {
+        clockwise $angle
+        select cell $name
+    }
+    move to [format %.3f $x] [format %.3f $y]
+    select cell $name
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+# a subcell's port rectangle (instance/port) in the edit cell's coordinates.  findlabel leaves
+# the box where it was when the label is missing, so the box is cleared first.
+proc draw_find {name} {
+    box values 0 0 0 0
+    findlabel $name
+    set pin [box values]
+    if {$pin eq {0 0 0 0}} {
+        error "no port $name"
+    }
+    return $pin
+}
