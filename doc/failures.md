@@ -233,3 +233,17 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     in a session is written again without its rpm layer (86/20); the blocks' scripts write their
     own GDS first. Fix: the macro reads the four blocks' GDS with `gds readonly true`, so they
     are written back exactly as drawn.
+41. **The first macro was 0.142 mm².** With bgr_ctat at 125 × 231 µm (its channel and lanes, and
+    four copy rows) the column of bgr_ctat and bgr_ptat stood 375 µm tall beside the 306 µm core,
+    and the macro measured 318 × 447 µm against the plan's 0.12 mm². Fix: bgr_ctat redrawn at
+    125 × 181 µm (both resistor arrays at full width, the channel at 0.5 µm pitch, mirrored copy
+    rows), bgr_ptat at 125 × 122 µm (the cascodes beside P instead of a row of their own), and the
+    macro's channels narrowed: 315.7 × 376.6 µm, 0.119 mm².
+42. **A continued sweep of the code gave wrong steps.** With every block extracted the codes bench
+    takes about twelve minutes a corner (768 cold operating points), so a DC sweep of one code
+    source driving the pins through behavioural bits was tried, each code starting from the last
+    one's solution. On the bench's known-TC stand-in the smallest step came out one code late:
+    a continued point passes ngspice's default convergence test (reltol 1e-3, 1 mV at Vref) after
+    one iteration, and a step between codes moves Vref by about 0.1 mV. With reltol at 1e-5 or
+    1e-6 nearly every point of the extracted macro fell back to gmin stepping and the sweep was
+    no faster. Not adopted: the bench keeps its cold operating points.
