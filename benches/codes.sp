@@ -30,12 +30,15 @@ vp7 p7 0 0
 * Only vref and vdd are saved, and each code's plots are destroyed: 768 plots of every node of the
 * extracted core took 2 GB and slowed each analysis about five times.
 save v(vref) v(vdd)
+* the codes run: the whole range here; benches/codes.tcl runs parts of it at once
+set first = 0
+set count = 256
 op
 set vddv = "$&v(vdd)"
-set code = 0
+set code = $first
 set stepmin = 1e9
 set stepmax = -1e9
-repeat 256
+repeat $count
   let rem = $code
   set bit = 0
   repeat 8
@@ -53,7 +56,8 @@ repeat 256
   op
   set vmid = "$&v(vref)"
   let tc = $slope/($vmid*165)
-  if $code = 0
+  echo "code_tc $code = $&tc"
+  if $code = $first
     set tc0 = "$&tc"
   else
     let st = tc - $tcprev
@@ -71,7 +75,7 @@ repeat 256
   set code = "$&nc"
   destroy all
 end
-* tcprev now holds TC(255)
+* tcprev now holds the TC of the last code
 let up = $tcprev - $tc0
 if up > 0
   let smin = $stepmin
