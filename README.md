@@ -9,13 +9,15 @@ the CTAT resistor. The pnp array is made of the kit's small pnp unit, whose low 
 the output at about 9 µV rms from 0.1 to 10 Hz, and the bias start-up senses a current that
 flows, so the reference recovers by itself from supply dips.
 
-The core (amplifier, pnp array, R1 to R4 with the trim switches and buffers) is drawn in Magic from
-the kit's device generators and signed off extracted; the bias, PTAT and CTAT blocks are
-hand-written SPICE. A Verilog-A model (`model/bgr.va`, compiled by OpenVAF) gives Vref against
-temperature, code and supply, and the power-down state, with its parameters fitted from block
-simulations at each corner. There is no synthesised logic, so there is no digital flow: the trim
-bits and pd are pins, buffered by transistor inverters. The datasheet is
-[doc/datasheet.md](doc/datasheet.md).
+Every block is drawn in Magic from the kit's device generators: the core (amplifier, pnp array, R1
+to R4 with the trim switches and buffers), the bias, the PTAT loop's second stage and copies, and
+the CTAT generator. `layout/bgr.tcl` places the four blocks and wires them into the macro, 315.7 ×
+376.6 µm (0.119 mm²), and Magic writes its LEF abstract; every row is signed off on extracted
+netlists, and the macro's own rows on the flat extraction of the whole macro. A Verilog-A model
+(`model/bgr.va`, compiled by OpenVAF) gives Vref against temperature, code and supply, and the
+power-down state, with its parameters fitted from block simulations at each corner. There is no
+synthesised logic, so there is no digital flow: the trim bits and pd are pins, buffered by
+transistor inverters. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -27,9 +29,9 @@ bits and pd are pins, buffered by transistor inverters. The datasheet is
      start-up that   degenerated, cascoded   degenerated, cascoded copies to    │
      senses I_B,     copies to va, vb, vref; vc, e3, vref; pre-charge of C_CT   │
      vbc, vcn; pd    core start-up                                              │
-     pin stage ──── sleep, run (power-down switches in every schematic block)   │
+     pin stage ──── sleep, run (power-down switches in every block)             │
           │ vbp vbc      ▲ao  │va │vb │vref      ▲vc,vb  │vc │e3 │vref          │
-    ┌─────┴──────────────┴────┴───┴───┴──── bgr_core (drawn) ┴───┴───┴──────────┴───┐
+    ┌─────┴──────────────┴────┴───┴───┴──────── bgr_core ────┴───┴───┴──────────┴───┐
     │ bgr_amp  pair 1 va↔vb (208/20 a side), pair 2 e1↔e3 (88/20): k = 5.5/13         │
     │ bgr_pnp  Q1 = 96 units on e1, Q2 = 4 on vb, Q3 = 8 on e3 (pnp_05v5_W0p68L0p68,  │
     │          12×9 in common centroid, a ring of dummies: 14×11)                     │
@@ -39,9 +41,16 @@ bits and pd are pins, buffered by transistor inverters. The datasheet is
     I_P = [V_T ln 24 + k·(V_EB1 − V_EB3)]/R1     I_C = V_EB2/(R3 + R4)
     Vref = R2·(0.8284·I_P + 2.2488·I_C)           R4(code) = code · 1 kΩ (+ one switch Ron a bit)
 
-![The drawn core](doc/bgr_core.png)
+The macro, from the bottom left: bgr_ctat (125 × 181 µm) and bgr_ptat (125 × 122 µm) in a column,
+a channel with the vss and vdd straps (metal4) and one metal3 track a net, vref between vss
+shields, then the core (175 × 306 µm); bgr_bias (310 × 65 µm) spans the top above a second channel.
+vdd, vss, vref and the trim pins are on the macro's edges (pin table in the datasheet).
 
-The drawn core is 175 × 306 µm (53,542 µm², over the plan's 40,000 µm² budget, which is not a row).
+![The drawn macro, 315.7 × 376.6 µm](doc/bgr.png)
+
+The drawn core alone is 175 × 306 µm (53,542 µm², over the plan's 40,000 µm² budget, which is not a
+row; the bounding boxes of its three blocks alone cover 43,213 µm², so re-placing them in the
+macro cannot meet it).
 
 ## Results
 
@@ -113,7 +122,7 @@ Debian packages are what `.ci/run` installs too):
     apt-get install -y make tcl && make vref   # the main bench: Vref at tt, and the curvature with and without the T·lnT term
     make test                                  # the project's tests (tcltest: trim procedure, bench measurements, model fit)
 
-`make signoff` draws the core (`make layout`), compiles the model (`make model`) and runs `signoff run` on every configuration in
+`make signoff` draws every block and the macro (`make layout`), compiles the model (`make model`) and runs `signoff run` on every configuration in
 `signoff/` (what CI does after the tests); `make bench B=codes C=ss_cold` runs one bench at one
 corner; `make help` lists the record targets.
 
@@ -132,12 +141,12 @@ corner; `make help` lists the record targets.
 
 | path | what |
 |---|---|
-| `spice/` | one block a file, hand-written: `bgr` (top), `bgr_bias`, `bgr_core` (`bgr_amp`, `bgr_pnp`, `bgr_res`, `bgr_trimbit`), `bgr_ptat`, `bgr_ctat`; `bgr_res.spice` is typed out by `bgr_res.tcl` |
-| `layout/` | Magic Tcl scripts that draw `bgr_pnp`, `bgr_res`, `bgr_amp` and assemble `bgr_core` (`make layout`); `picture.py` draws `doc/bgr_core.png` |
-| `benches/` | plain ngspice decks, one per bench the rows name (`dips`, `pd` and `wake` for supply dips and power-down); `trim.tcl` and `model.tcl`, the trim and model command benches; `array.sp` for the core alone; `records.toml` holds the crossing corners and the benches run by make targets (plots, supply, schematic-only) |
+| `spice/` | one block a file: `bgr` (top), `bgr_bias`, `bgr_core` (`bgr_amp`, `bgr_pnp`, `bgr_res`, `bgr_trimbit`), `bgr_ptat`, `bgr_ctat`; devices with their sizing reasons, and the long resistors of bgr_bias, bgr_ptat and bgr_ctat written unit by unit as drawn (LVS compares a string's summed length); `bgr_res.spice` is typed out by `bgr_res.tcl` |
+| `layout/` | Magic Tcl scripts: `bgr_pnp`, `bgr_res`, `bgr_amp` assembled by `bgr_core`, then `bgr_bias`, `bgr_ptat`, `bgr_ctat`, and `bgr.tcl`, which places the four blocks' GDS, wires them and writes the macro's GDS and LEF (`make layout`); `draw.tcl`, the shared drawing helpers; `picture.py` draws `doc/bgr_core.png` and `doc/bgr.png` |
+| `benches/` | plain ngspice decks, one per bench the rows name (`dips`, `pd`, `pd_leak` and `wake` for supply dips and power-down), and one for each drawn block's own row (`array.sp` for the core, `bgr_bias.sp`, `bgr_ptat.sp`, `bgr_ctat.sp`); the command benches `trim.tcl`, `model.tcl`, `codes.tcl` (the codes deck as four ranges of codes at once) and `devices.tcl` (runs `headroom` and `pd_leak`, whose device lists it maps onto the extracted leaves by model and terminals); `ngspice.tcl`, their shared runner; `records.toml` holds the crossing corners and the benches run by make targets (plots, supply, schematic-only) |
 | `model/` | `bgr.va`, the Verilog-A model (`make model`), and `fit.tcl`, the fit that the model bench uses |
 | `trim/trim.tcl` | the production trim procedure: codes 0 and 255 at −40/27/125 °C → the code that zeroes the end-point slope |
 | `scripts/` | the record targets: mismatch breakdown, crossings, start-up need, noise breakdown, the pnp unit candidates (`noise_units.tcl`), the model at every code (`model_codes.tcl`), the datasheet's curves and two records (`plots.py`); `readers.tcl`, their readers |
 | `tests/` | tcltest: the trim procedure (`tests/trim`), every bench's measurements on known circuits (`tests/benches`), the record scripts' readers (`tests/scripts`), the model's fit and the compiled model against its equations (`tests/model`); inputs in `tests/cases/`; planted faults in `tests/faults/` |
-| `signoff/` | `bandgap.toml` (cells, benches, the project's own rows, the start-up, bias-detector and R4 faults), `bgr_core.toml` (the drawn core), the locked limits' copy, `pending` |
-| `doc/` | `datasheet.md` and its curves, `design_review.rst`, `failures.md`, `records.md`, `crossings.md`, the core's picture |
+| `signoff/` | `bandgap.toml` (cells with their layouts, benches, the project's own rows, the start-up, bias-detector and R4 faults), `bgr.toml` (the whole macro: DRC, LVS, LEF, rows on its flat extraction, size goals, the untapped-vdd fault), `bgr_core.toml`, `bgr_bias.toml`, `bgr_ptat.toml`, `bgr_ctat.toml` (each drawn block alone), the locked limits' copy, `pending` |
+| `doc/` | `datasheet.md` and its curves, `design_review.rst`, `failures.md`, `records.md`, `crossings.md`, the pictures of the core and the macro |

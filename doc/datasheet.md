@@ -8,10 +8,12 @@ code on pins trims the temperature coefficient once in production. A pin `pd` po
 down to leakage and drives vref to 0 V. The bias start-up releases only while a copy of the bias
 current flows, so the reference comes back by itself after a supply dip.
 
-The core (amplifier, pnp array, resistors and trim switches) is drawn in Magic from the kit's
-device generators and is signed off extracted. The bias, PTAT and CTAT blocks are hand-written
-SPICE, simulated as schematics. There is no synthesised logic: the trim bits are pins, buffered
-by transistor inverters in the core, so the macro has no digital flow.
+The macro is drawn whole in Magic from the kit's device generators: the core (amplifier, pnp array,
+resistors and trim switches), the bias, the PTAT loop's second stage and copies, and the CTAT
+generator, placed and wired into one 315.7 × 376.6 µm block with its LEF abstract. Every figure
+below is signed off on extracted netlists (capacitance only). There is no synthesised logic: the
+trim bits are pins, buffered by transistor inverters in the core, so the macro has no digital
+flow.
 
 ## Block diagram
 
@@ -34,7 +36,7 @@ by transistor inverters in the core, so the macro has no digital flow.
     Vref = R2·(K_P·I_P + K_C·I_C)                     R4(code) = code · 1 kΩ
     K_P = 0.8284, K_C = 2.2488
 
-![The drawn core, 175 × 306 µm](bgr_core.png)
+![The drawn macro, 315.7 × 376.6 µm](bgr.png)
 
 ## Pins
 
@@ -69,6 +71,27 @@ A supply dip is survived without a pin: after a 20 µs dip to 0, 0.4, 0.8 or 1.2
 Vref is back within 1 % at most 56.8 µs after the supply returns, at every corner and at −40
 and 125 °C. Vref can overshoot after a dip, to 1.47 V in the dips bench (the amplifiers leave
 saturation as the supply returns).
+
+## Layout and pins
+
+The macro is 315.68 × 376.60 µm (0.119 mm², aspect 0.84). bgr_ctat (125 × 181 µm) and bgr_ptat
+(125 × 122 µm) stand in a column at the left, the core (175 × 306 µm) at the bottom right, and
+bgr_bias (310 × 65 µm) across the top. Between the column and the core a channel carries the vss
+and vdd straps on metal4, to which every block's metal1 rails are tapped, and one metal3 track a
+net, with vref between two vss shields down to its pin. A second channel under bgr_bias carries
+the bias lines to the blocks. Metal5 is free, and metal4 is used only by the two straps and by the
+MIM capacitors of bgr_ptat and bgr_ctat.
+
+| pin | side | layer | position (µm, from the lower left) | width (µm) |
+|---|---|---|---|---|
+| vdd | top | metal4 | x = 128.3 to 129.9 | 1.6 |
+| vss | bottom | metal4 | x = 126.2 to 127.8 | 1.6 |
+| vref | bottom | metal3 | x = 131.3 to 131.7, between vss shields at x = 130.7 and 132.3 | 0.4 |
+| t0 … t7 | bottom | metal2 | x = 160.43 + 10.7·k to 160.75 + 10.7·k for tk | 0.32 |
+| pd | top | metal3 | x = 103.8 to 104.2 | 0.4 |
+
+The LEF (build/layout/bgr.lef, `make layout`) gives the macro's size, these pins, and everything
+else as obstruction.
 
 ## Operating conditions
 
@@ -211,13 +234,14 @@ of Vref against supply from `make supply-sweep` at commit f8d33c0, the same netl
 
 | view | file | built by |
 |---|---|---|
-| schematic netlists | spice/*.spice (spice/bgr_res.spice typed out by spice/bgr_res.tcl) | hand-written; `tclsh spice/bgr_res.tcl > spice/bgr_res.spice` |
-| layout of the core | build/layout/bgr_core.gds from layout/*.tcl | `make layout` |
-| extracted core | build/extracted/bgr_core.spice (capacitance only, after LVS) | `signoff extract signoff/bgr_core.toml bgr_core` |
+| schematic netlists | spice/*.spice (spice/bgr_res.spice typed out by spice/bgr_res.tcl) | written in the project; `tclsh spice/bgr_res.tcl > spice/bgr_res.spice` |
+| layout of the macro and of each block | build/layout/bgr.gds (the macro), bgr_core.gds, bgr_bias.gds, bgr_ptat.gds, bgr_ctat.gds, from layout/*.tcl | `make layout` |
+| abstract | build/layout/bgr.lef (size, pins, obstruction), written by Magic with the macro's GDS | `make layout` |
+| extracted netlists | build/extracted/CELL.spice (capacitance only, after LVS), for the macro flat or any block | `signoff extract signoff/bgr.toml bgr`, or the block's own configuration |
 | behavioural model | model/bgr.va, compiled to build/model/bgr.osdi | `make model` |
 | fitted model card | bgr_model.card in the model bench's run folder, one for each corner | `make bench B=model` or `make model-codes` |
 | trim procedure | trim/trim.tcl | used as it is (tclsh) |
-| this datasheet's curves | doc/*.png | `make plots`, `make supply-sweep`, `make picture` |
+| this datasheet's curves and pictures | doc/*.png | `make plots`, `make supply-sweep`, `make picture` |
 
 The model is static in time: Vref against temperature, code and supply, the supply current, and
 the output resistance R2, so that a capacitive load settles as on transistors. Its ports are vdd,

@@ -247,3 +247,10 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     one iteration, and a step between codes moves Vref by about 0.1 mV. With reltol at 1e-5 or
     1e-6 nearly every point of the extracted macro fell back to gmin stepping and the sweep was
     no faster. Not adopted: the bench keeps its cold operating points.
+43. **Two planted faults went uncaught once every block was drawn.** In the first whole run with
+    every block extracted, core_startup_wrong_node and bias_detector_on_vbn passed: both patched
+    only spice/bgr_ptat.spice and spice/bgr_bias.spice, while the rows simulate the extracted
+    layouts. Fix: each fault now patches the block's layout script and its schematic alike (mdet's
+    gate on gp in bgr_ptat; mdet's source on vss in bgr_bias, where nd's column goes with it), so
+    LVS still matches, and is built with `make layout`: the startup row reads 290 µs at −40 °C and
+    dip_recovery 150 µs at tt, −40 °C under them.
