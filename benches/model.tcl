@@ -18,27 +18,38 @@ if {![file exists $osdi]} {
 set temps {-40 -15 10 27 50 75 100 125}
 set nt [llength $temps]
 
-# Write a deck (circuit lines, then a .control body) at the corner's supply plus dv, run ngspice
-# on it and return what it printed.
-proc simulate {name circuit control {dv 0}} {
+# Write a deck (circuit lines, then a .control body) at the corner's supply plus dv for each part of
+# the control, run ngspice on them at once and return what they printed, in the parts' order.  Each
+# part sets every condition that it needs.
+proc simulate_parts {name circuit parts {dv 0}} {
     global root dir
-    set deck [file join $dir $name.sp]
-    set f [open $deck w]
-    puts $f "* model bench: $name"
-    puts $f ".include $::env(SIGNOFF_HEADER)"
-    puts $f ".include $::env(SIGNOFF_NETLIST)"
-    puts $f ".include $root/benches/trim_drv.inc"
-    puts $f ".param vddm={vdd + $dv}"
-    puts $f "vdd vdd 0 {vddm}"
-    puts $f $circuit
-    puts $f ".control"
-    puts $f "set numdgt=12"
-    puts $f "set wr_singlescale"
-    puts $f $control
-    puts $f ".endc"
-    puts $f ".end"
-    close $f
-    return [ngspice_run "model bench" $deck]
+    set decks {}
+    set index 0
+    foreach control $parts {
+        incr index
+        set deck [file join $dir [expr {[llength $parts] == 1 ? $name : "${name}_$index"}].sp]
+        set f [open $deck w]
+        puts $f "* model bench: $name"
+        puts $f ".include $::env(SIGNOFF_HEADER)"
+        puts $f ".include $::env(SIGNOFF_NETLIST)"
+        puts $f ".include $root/benches/trim_drv.inc"
+        puts $f ".param vddm={vdd + $dv}"
+        puts $f "vdd vdd 0 {vddm}"
+        puts $f $circuit
+        puts $f ".control"
+        puts $f "set numdgt=12"
+        puts $f "set wr_singlescale"
+        puts $f $control
+        puts $f ".endc"
+        puts $f ".end"
+        close $f
+        lappend decks $deck
+    }
+    return [join [ngspice_parallel "model bench" $decks] \n]
+}
+
+proc simulate {name circuit control {dv 0}} {
+    return [simulate_parts $name $circuit [list $control] $dv]
 }
 
 # Tagged records of a log, or stop the bench
@@ -94,21 +105,24 @@ vref vref 0 1
 vddb vddb 0 {vddm}
 xbias vddb 0 vbpb vbnb vbcb 0 sleepb runb bgr_bias
 }
-    set ctl ""
+    set parts {}
     foreach code {0 1 2 4 8 16 32 64 128} {
-        append ctl "alterparam trim_drv code=$code\nreset\n"
+        set ctl "alterparam trim_drv code=$code\nreset\n"
         foreach t $temps {
             append ctl "set temp=$t\nop\necho \"r34 $code $t\"\nprint v(vc) i(vmc)\n"
         }
+        lappend parts $ctl
     }
     foreach scale {1 0.7 1.5} {
+        set ctl "alterparam trim_drv code=128\nreset\n"
         append ctl "alter ia dc=[expr {$scale * 1e-6}]\nalter ib dc=[expr {$scale * 1e-6}]\n"
         append ctl "alter ie3 dc=[expr {$scale * 30e-9}]\n"
         foreach t $temps {
             append ctl "set temp=$t\nop\necho \"pnp $scale $t\"\nprint v(va) v(xdut.e1) v(vb) v(e3) i(vref) i(vddb)\n"
         }
+        lappend parts $ctl
     }
-    set out [simulate passive $circuit $ctl]
+    set out [simulate_parts passive $circuit $parts]
 
     # R3 + R4 at code 0, R4's weights at 27 C and their common TC
     foreach rec [records $out r34 2 [expr {9 * $nt}]] {
@@ -194,13 +208,14 @@ vva va 0 0.7
 vvb vb 0 0.7
 vvr vref 0 1
 }
-    set ctl ""
+    set parts {}
     foreach t $temps {
-        append ctl "set temp=$t\nalter vva dc=[dict get $op $t va]\nalter vvb dc=[dict get $op $t vb]\n"
+        set ctl "set temp=$t\nalter vva dc=[dict get $op $t va]\nalter vvb dc=[dict get $op $t vb]\n"
         append ctl "alter vvr dc=[dict get $op $t vref]\ndc vao 0.25 0.55 0.004\n"
         append ctl "wrdata $dir/${name}_$t.txt i(vva) i(vvb) i(vvr) i(vdd)\n"
+        lappend parts $ctl
     }
-    simulate $name $circuit $ctl $dv
+    simulate_parts $name $circuit $parts $dv
     set res [dict create]
     foreach t $temps {
         set ao {}
@@ -263,9 +278,9 @@ rao ao 0 1meg
 vvb vb 0 0.7
 vvr vref 0 1
 }
-    set ctl ""
+    set parts {}
     foreach code $codes {
-        append ctl "alterparam trim_drv code=$code\nreset\n"
+        set ctl "alterparam trim_drv code=$code\nreset\n"
         foreach t $temps {
             set op [dict get $ops $code $t]
             foreach step {0 1} {
@@ -276,8 +291,9 @@ vvr vref 0 1
                 append ctl "print i(vmc) i(vm3) i(vmr) v(vc) v(vb) i(vdd)\n"
             }
         }
+        lappend parts $ctl
     }
-    set out [simulate $name $circuit $ctl $dv]
+    set out [simulate_parts $name $circuit $parts $dv]
     set n [expr {([llength $codes] + ("128" in $codes)) * [llength $temps]}]
     records $out ctat 6 $n
 }
@@ -298,10 +314,10 @@ vva va 0 0.7
 vvb vb 0 0.7
 ve3 e3 0 0.6
 }
-    set ctl ""
+    set parts {}
     foreach t $temps {
         set vb [dict get $op $t vb]
-        append ctl "set temp=$t\nalter vao dc=[dict get $ptat $t ao]\nalter vva dc=[dict get $op $t va]\n"
+        set ctl "set temp=$t\nalter vao dc=[dict get $ptat $t ao]\nalter vva dc=[dict get $op $t va]\n"
         foreach step {0 1} {
             set e3 [expr {[dict get $op $t e3] + 0.002 * $step}]
             append ctl "alter ve3 dc=$e3\nalter vvb dc=$vb\nop\necho \"amp $t $step\"\n"
@@ -309,8 +325,9 @@ ve3 e3 0 0.6
             append ctl "dc vvb [expr {$vb - 0.012}] [expr {$vb + 0.012}] 0.002\n"
             append ctl "wrdata $dir/${name}_${t}_$step.txt i(vao)\n"
         }
+        lappend parts $ctl
     }
-    set out [simulate $name $circuit $ctl $dv]
+    set out [simulate_parts $name $circuit $parts $dv]
     foreach rec [records $out amp 4 [expr {2 * [llength $temps]}]] {
         lassign $rec t step e1 e3 va idd
         set xs {}
@@ -512,7 +529,7 @@ dict set params ipdt [expr {log(($ipd(125) - $ipd(-40)) / ($ipd(27) - $ipd(-40))
 
 # THE MODEL AGAINST THE TRANSISTORS
 # Vref from -40 to 125 C in 5 C steps at codes 0, 128 and 255, 10 pF on vref, once with the
-# compiled model and once with the whole reference (the extracted core and the schematic blocks).
+# compiled model and once with the whole reference (every block as the configuration gives it).
 set card ".model bgrm bgr_model"
 foreach {key value} $params {
     if {$key in {weight_err lsb}} continue
@@ -523,22 +540,22 @@ set f [open [file join $dir bgr_model.card] w]
 puts $f $card
 close $f
 
-set sweep ""
+set sweeps {}
 foreach code {0 128 255} {
-    append sweep "alterparam trim_drv code=$code\nreset\ndc temp -40 125 5\nwrdata $dir/SIDE_$code.txt v(vref)\n"
+    lappend sweeps "alterparam trim_drv code=$code\nreset\ndc temp -40 125 5\nwrdata $dir/SIDE_$code.txt v(vref)\n"
 }
-simulate transistors "
+simulate_parts transistors "
 .include $root/spice/bgr.spice
 xdut vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgr
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
 cload vref 0 10p
-" [string map {SIDE transistors} $sweep]
+" [string map {SIDE transistors} $sweeps]
 simulate model "
 $card
 nmodel vdd 0 vref t0 t1 t2 t3 t4 t5 t6 t7 0 bgrm
 xdrv vdd t0 t1 t2 t3 t4 t5 t6 t7 trim_drv code=128
 cload vref 0 10p
-" "pre_osdi $osdi\n[string map {SIDE model} $sweep]"
+" "pre_osdi $osdi\n[join [string map {SIDE model} $sweeps] {}]"
 
 set worst 0.0
 foreach code {0 128 255} {
