@@ -14,16 +14,6 @@ source [file join [file dirname [info script]] draw.tcl]
 proc core_hwire {layer y x1 x2 {width 0.4}} {draw_hwire $layer $y $x1 $x2 $width}
 proc core_vwire {layer x y1 y2 {width 0.4}} {draw_vwire $layer $x $y1 $y2 $width}
 
-# moves an instance's bounding box's lower-left to (x, y); returns the bounding box
-proc core_move {name x y} {
-    select cell $name
-    move to [format %.3f $x] [format %.3f $y]
-    select cell $name
-    set bbox [box values]
-    select clear
-    return $bbox
-}
-
 # CORE
 # bgr_res sits at the bottom left and bgr_pnp, turned so that its pins face up, to its right.
 # bgr_amp spans both above a routing channel, and its inputs come down the left edge beside it.
@@ -50,7 +40,7 @@ proc core_draw {} {
     lassign [draw_place bgr_res xres $xblocks 0] res_x1 res_y1 res_x2 res_y2
     lassign [draw_place bgr_pnp xpnp [expr {$res_x2 + 1.5}] 0 270] pnp_x1 pnp_y1 pnp_x2 pnp_y2
     set y [expr {$res_y2 - ($pnp_y2 - $pnp_y1)}]
-    lassign [core_move xpnp $pnp_x1 $y] pnp_x1 pnp_y1 pnp_x2 pnp_y2
+    lassign [draw_move xpnp $pnp_x1 $y] pnp_x1 pnp_y1 pnp_x2 pnp_y2
     set ychannel [expr {$res_y2 + 0.5}]
     set yamp [expr {$ychannel + $pitch * [llength $tracks] - 0.2}]
     draw_place bgr_amp xamp $xblocks $yamp

@@ -38,22 +38,26 @@ proc draw_pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# an instance of cell, turned clockwise by angle, with its bounding box's lower-left at (x, y);
-# returns the bounding box
-proc draw_place {cell name x y {angle 0}} {
-    box values 0 0 0 0
-    getcell $cell
-    identify $name
+# moves an instance's bounding box's lower-left to (x, y); returns the bounding box
+proc draw_move {name x y} {
     select cell $name
-    if {$angle != 0} {
-        clockwise $angle
-        select cell $name
-    }
     move to [format %.3f $x] [format %.3f $y]
     select cell $name
     set bbox [box values]
     select clear
     return $bbox
+}
+
+# an instance of cell, turned clockwise by angle, placed as by draw_move
+proc draw_place {cell name x y {angle 0}} {
+    box values 0 0 0 0
+    getcell $cell
+    identify $name
+    if {$angle != 0} {
+        select cell $name
+        clockwise $angle
+    }
+    return [draw_move $name $x $y]
 }
 
 # a subcell's port rectangle (instance/port) in the edit cell's coordinates.  findlabel leaves
