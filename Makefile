@@ -4,7 +4,7 @@ CONFIG := signoff/bandgap.toml
 .PHONY: help vref test signoff bench lock clean layout model picture mc-breakdown crossings startup-need noise-breakdown startup-skew plots trim-mismatch supply-sweep model-codes noise-units
 
 help:
-	@echo "make vref      the reference's main bench (Vref over temperature) at tt, on the schematic"
+	@echo "make vref      the reference's main bench (Vref over temperature) at tt, every block extracted"
 	@echo "make test      the project's own tests (tests/all.tcl)"
 	@echo "make signoff   signoff run on every configuration in signoff/ (what CI does after the tests)"
 	@echo "make bench B=name [C=corner]   one bench at one corner while designing"

@@ -54,65 +54,79 @@ macro cannot meet it).
 
 ## Results
 
-Figures from CI (`bash .ci/run` in a clean clone of commit 824d984, with an empty HOME and a copy
-of the shared documents beside it): `signoff run` on both configurations at the corners tt (1.8 V,
+Figures from CI (`bash .ci/run` in a clean clone of commit 2b3691d, with an empty HOME and a copy of
+the shared documents beside it): `signoff run` on every configuration at the corners tt (1.8 V,
 27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C),
-with 30 mismatch samples where a row asks. The core is the **extracted layout** (capacitance only);
-the bias, PTAT and CTAT blocks are **schematic**; the model row compares the **Verilog-A model**
-with them. "Worst" is over the corners, temperatures, codes and samples of the row. The run took
-26 minutes on 8 cores (while `make plots` and `make supply-sweep` ran beside it for its first
-minutes): tests 280 passed, **SIGNOFF PASS** for both configurations, so every row of the lock and
-every own row is met and the planted faults (five entries) are caught. The budgets left on `signoff/pending`
-are not rows.
+with 30 mismatch samples where a row asks. Every block is the **extracted layout** (capacitance
+only): signoff/bandgap.toml simulates the four leaves extracted one by one, with the wiring
+between them ideal, and signoff/bgr.toml the flat extraction of the whole macro, wiring between the
+leaves included. The model row compares the **Verilog-A model** with the extracted leaves. "Worst"
+is over the corners, temperatures, codes and samples of the row. The run took 29.7 minutes on 8
+cores: tests 301 passed and **SIGNOFF PASS** for all six configurations, so every row of the lock
+and every own row is met, and the six planted fault entries (five faults) are caught. The budgets left on
+`signoff/pending` are not rows.
 
 | row | limit | worst (where) | state |
 |---|---|---|---|
-| tc_trimmed: box TC at the procedure's code | ≤ 20 ppm/°C | 4.55 (ff_hot) | met |
-| vref_untrimmed_spread: σ/mean at 27 °C, code 128 | ≤ 0.5 % | 0.323 % (tt, 30 samples) | met |
-| trim_bracket: codes 0/255 bracket zero TC | ≥ 0 ppm/°C | 166 (tt sample 6) | met |
+| tc_trimmed: box TC at the procedure's code | ≤ 20 ppm/°C | 3.32 (tt, code 138) | met |
+| vref_untrimmed_spread: σ/mean at 27 °C, code 128 | ≤ 0.5 % | 0.283 % (tt, 30 samples) | met |
+| trim_bracket: codes 0/255 bracket zero TC | ≥ 0 ppm/°C | 154 (ss_cold sample 1) | met |
 | tc_step_max | ≤ 3 ppm/°C | 1.81 (tt) | met |
 | tc_monotonic | ≥ 0 ppm/°C | 1.07 (ss_cold) | met |
-| psrr_dc at codes 0, 128, 255 | ≥ 50 dB | 58.1 (ss_cold) | met |
-| pm_ptat_loop | ≥ 45° | 58.4 (ff_hot) | met |
-| pm_ctat_loop | ≥ 45° | 57.9 (ff_hot) | met |
-| startup: Vref within 1 % after the ramp, −40 and 125 °C | ≤ 100 µs | 61.9 (ss_cold temp=-40) | met |
-| startup_bias | ≤ 100 µs | 6.6 (ss_cold temp=-40) | met |
-| supply_current (tt) | ≤ 20 µA | 10.03 (tt) | met |
-| switch_ron, −40 and 125 °C | ≤ 0.1 | 0.060 (ff_hot temp=125) | met |
-| amp_tail_headroom | ≥ 150 mV | 265 (ss_cold) | met |
-| vref_typical: 27 °C, code 128 (tt) | 0.985–1.015 V | 0.9994 (tt) | met |
-| vref_corners: −40, 27, 125 °C, code 128 | 0.95–1.05 V | 0.9969–1.0020 | met |
-| model_agreement, codes 0, 128, 255 (tt) | ≤ 0.5 mV | 0.236 (tt) | met |
-| tc_trimmed_stretch (stretch) | ≤ 10 ppm/°C | 4.55 (ff_hot) | met (stretch) |
-| noise_stretch, 0.1–10 Hz (stretch, tt) | ≤ 30 µV | 9.0 (tt) | met (stretch); 70.2 µV with the previous array |
-| *own:* psrr_margin | ≥ 56 dB | 58.1 (ss_cold) | met |
-| *own:* copy_headroom, code 0 | ≥ 0 mV | 23.0 (ss_cold) | met |
-| *own:* startup_mismatch, 30 samples at tt, −40 °C | ≤ 100 µs | 52.7 (tt temp=-40 sample 23) | met |
-| *own:* startup_end_level (and over the samples), startup_dc_level | ≤ 1 %; 0.95–1.05 V | 4.6e-04 (ss_cold temp=-40); 0.9969–1.0020 V | met |
-| *own:* curvature_bow at code 128 | ≤ 1.0 mV | 0.46 (ff_hot temp=27) | met |
+| psrr_dc at codes 0, 128, 255 | ≥ 50 dB | 58.0 (ss_cold, code 0) | met |
+| pm_ptat_loop | ≥ 45° | 61.4 (ff_hot) | met |
+| pm_ctat_loop | ≥ 45° | 58.1 (ff_hot) | met |
+| startup: Vref within 1 % after the ramp, −40 and 125 °C | ≤ 100 µs | 64.8 (ss_cold, −40 °C) | met |
+| startup_bias | ≤ 100 µs | 7.3 (ss_cold, −40 °C) | met |
+| supply_current (tt) | ≤ 20 µA | 9.96 (tt) | met |
+| switch_ron, −40 and 125 °C | ≤ 0.1 | 0.060 (ff_hot, 125 °C) | met |
+| amp_tail_headroom | ≥ 150 mV | 268 (ss_cold) | met |
+| vref_typical: 27 °C, code 128 (tt) | 0.985–1.015 V | 0.9984 (tt) | met |
+| vref_corners: −40, 27, 125 °C, code 128 | 0.95–1.05 V | 0.9956–1.0011 | met |
+| model_agreement, codes 0, 128, 255 (tt) | ≤ 0.5 mV | 0.240 (tt) | met |
+| tc_trimmed_stretch (stretch) | ≤ 10 ppm/°C | 3.32 (tt) | met (stretch) |
+| noise_stretch, 0.1–10 Hz (stretch, tt) | ≤ 30 µV | 9.1 (tt) | met (stretch) |
+| *own:* psrr_margin | ≥ 56 dB | 58.0 (ss_cold) | met |
+| *own:* copy_headroom, code 0 | ≥ 0 mV | 20.6 (ss_cold) | met |
+| *own:* startup_mismatch, 30 samples at tt, −40 °C | ≤ 100 µs | 57.9 (sample 5) | met |
+| *own:* startup_end_level (and over the samples), startup_dc_level | ≤ 1 %; 0.95–1.05 V | 7.6e-04 (ss_cold, −40 °C); 0.9956–1.0011 V | met |
+| *own:* curvature_bow at code 128 | ≤ 1.0 mV | 0.37 (ff_hot) | met |
 | *own:* r4_weight_error (tt) | ≤ 0.5 LSB | 0.032 (tt) | met |
-| *own:* dip_recovery: 20 µs dips to 0, 0.4, 0.8, 1.2 V, −40 and 125 °C | ≤ 100 µs | 56.8 (ss_cold temp=125) | met |
-| *own:* dip_end_level | ≤ 1 % | 0.005 (ff_hot temp=-40) | met |
-| *own:* pd_current, power-down (tt) | ≤ 50 nA | 0.19 (tt) | met |
-| *own:* pd_vref, Vref in power-down | ≤ 10 mV | 0.57 (ff_hot) | met |
-| *own:* pd_pulldown_shift, −40 and 125 °C | ±20 µV | -5.2 (ff_hot) | met |
-| *own:* wake: pd high 5 µs, −40 and 125 °C | ≤ 100 µs | 75.2 (ss_cold temp=125) | met |
-| *own:* wake_long: pd high 1 ms | ≤ 100 µs | 63.9 (ss_cold temp=-40) | met |
-| *own:* wake_end_level, wake_long_end_level | ≤ 1 % | 0.010 (tt temp=-40) | met |
-| *own:* wake_core_startup (and after 1 ms) | ≤ 5 µs | 0.54 (ss_cold temp=125) | met |
-| *own:* wake_mismatch, wake_long_mismatch (30 samples, tt, −40 °C) | ≤ 100 µs | 61.8 (tt temp=-40 sample 22) | met |
+| *own:* dip_recovery: 20 µs dips to 0, 0.4, 0.8, 1.2 V, −40 and 125 °C | ≤ 100 µs | 61.6 (ss_cold, 125 °C) | met |
+| *own:* dip_end_level | ≤ 1 % | 0.005 (ff_hot, −40 °C) | met |
+| *own:* pd_current, power-down (tt) | ≤ 50 nA | 0.24 (tt) | met |
+| *own:* pd_vref, Vref in power-down | ≤ 10 mV | 0.56 (ff_hot) | met |
+| *own:* pd_pulldown_shift, −40 and 125 °C | ±20 µV | −5.2 (ff_hot) | met |
+| *own:* wake: pd high 5 µs, −40 and 125 °C | ≤ 100 µs | 79.4 (ss_cold, 125 °C) | met |
+| *own:* wake_long: pd high 1 ms | ≤ 100 µs | 70.0 (ss_cold, −40 °C) | met |
+| *own:* wake_end_level, wake_long_end_level | ≤ 1 % | 0.011 (ff_hot, −40 °C) | met |
+| *own:* wake_core_startup (and after 1 ms) | ≤ 5 µs | 0.74 (ss_cold, 125 °C) | met |
+| *own:* wake_mismatch, wake_long_mismatch (30 samples, tt, −40 °C) | ≤ 100 µs | 65.3 (sample 10) | met |
+| *bgr, flat extraction:* macro_vref_typical (tt) | 0.985–1.015 V | 0.9984 | met |
+| *bgr:* macro_startup, −40 and 125 °C | ≤ 100 µs | 64.7 (ss_cold, −40 °C) | met |
+| *bgr:* macro_psrr_code0, macro_psrr_code255 | ≥ 50 dB | 58.0, 63.7 (ss_cold) | met |
+| *bgr:* macro_supply_current (tt) | ≤ 20 µA | 9.96 | met |
+| *bgr:* macro_pd_current (tt) | ≤ 50 nA | 0.24 | met |
+| *bgr:* macro_width, macro_height; goals: area, aspect | ≤ 490 µm; ≤ 0.12 mm², 0.5–2 | 315.68 × 376.60 µm; 0.119 mm², 0.84 | met |
 | *bgr_core:* array_dveb, the array's ΔV_EB over a kit unit pair's | 0.98–1.02 | 1.000 (every corner) | met |
+| *bgr_bias:* bias_current, I_B at 27 °C | 0.19–0.31 µA | 0.199 (ss_cold) to 0.262 (ff_hot) | met |
+| *bgr_ptat:* ptat_copy_kp, ptat_copy_ab at 27 °C | 0.99–1.01; 0.995–1.005 | 1.0038 (ss_cold); 1.000 | met |
+| *bgr_ctat:* ctat_copy_ratio_r at 27 °C | 0.99–1.01 | 1.0004 (ff_hot) | met |
 
-Faults planted in CI: `core_startup_wrong_node` (the core start-up's detector on the wrong node;
-caught by the startup row), `bias_detector_on_vbn` (the bias start-up's detector a gate on vbn
-alone, which holds charge through a dip; caught by dip_recovery), `r4_bit6_short_tap` (bit 6 of R4
-tapped two units early, in the layout and the schematic generator alike; caught by tc_monotonic and
-by r4_weight_error, two entries) and `pnp_missing_via` (one emitter via of the pnp array; caught by
-LVS). Records kept outside CI (mismatch and noise breakdowns, the pnp unit candidates, crossings,
-start-up need, trim over mismatch, Vref against supply, the model at every corner and code) are in
-[doc/records.md](doc/records.md) and [doc/crossings.md](doc/crossings.md); the review findings
-and their state are in [doc/design_review.rst](doc/design_review.rst), design failures in
-[doc/failures.md](doc/failures.md).
+Each drawn block is DRC clean in the kit's KLayout deck and in Magic's rules, LVS matched and
+extracted in its own configuration; the macro is, in signoff/bgr.toml, with its LEF checked (size,
+pins on their nets' metal, all metal under PIN or OBS). Faults planted in CI: `core_startup_wrong_node`
+(the core start-up's detector on the wrong node, in bgr_ptat's layout and schematic; caught by the
+startup row), `bias_detector_on_vbn` (the bias start-up's detector a gate on vbn alone, in bgr_bias's
+layout and schematic; caught by dip_recovery), `r4_bit6_short_tap` (bit 6 of R4 tapped two units
+early, in the layout and the schematic generator alike; caught by tc_monotonic and by
+r4_weight_error, two entries), `pnp_missing_via` (one emitter via of the pnp array; caught by the
+core's LVS) and `ctat_vdd_untapped` (bgr_ctat's vdd rail left off the macro's strap; caught by the
+macro's LVS). Records kept outside CI (mismatch and noise breakdowns, the pnp unit candidates,
+crossings, start-up need, trim over mismatch, Vref against supply, the model at every corner and
+code) are in [doc/records.md](doc/records.md) and [doc/crossings.md](doc/crossings.md); they were
+run before the bias, PTAT and CTAT blocks were drawn. The review findings and their state are in
+[doc/design_review.rst](doc/design_review.rst), design failures in [doc/failures.md](doc/failures.md).
 
 ## Set up and run
 

@@ -57,19 +57,19 @@ inverter's switching level was not characterised; the model reads a pin above vd
 | mode | pd | vref | supply current |
 |---|---|---|---|
 | running | vss or open | 1.000 V | about 10 µA |
-| power-down | vdd | held at vss (a long-L NMOS) | leakage: 0.19 nA at tt, 39.7 nA at ff, 125 °C |
+| power-down | vdd | held at vss (a long-L NMOS) | leakage: 0.24 nA at tt, 36.0 nA at ff, 125 °C |
 
 In power-down the bias mirrors' gates go to their rails, both loops' amplifier outputs go to vss
 and the copies' gates to vdd, every start-up's pull-up chain is cut and its gate held low, and va,
 vb, e3 and vref are pulled to vss. When pd falls the start-ups act as at power-up, from a steady
-supply: Vref is within 1 % of its running value at most 75.2 µs later, whether pd was high
+supply: Vref is within 1 % of its running value at most 79.4 µs later, whether pd was high
 for 5 µs or for 1 ms. The off devices leak into the running circuit at 125 °C: the vref pull-down
-moves Vref by at most 5.2 µV (ff_hot), all of them together by at most 16.5 µV (ff_hot), which
+moves Vref by at most 5.2 µV (ff_hot), all of them together by at most 17.4 µV (ff_hot), which
 changes the end-point TC by less than 0.1 ppm/°C.
 
 A supply dip is survived without a pin: after a 20 µs dip to 0, 0.4, 0.8 or 1.2 V (1 µs edges),
-Vref is back within 1 % at most 56.8 µs after the supply returns, at every corner and at −40
-and 125 °C. Vref can overshoot after a dip, to 1.47 V in the dips bench (the amplifiers leave
+Vref is back within 1 % at most 61.6 µs after the supply returns, at every corner and at −40
+and 125 °C. Vref can overshoot after a dip, to 1.39 V in the dips bench (the amplifiers leave
 saturation as the supply returns).
 
 ## Layout and pins
@@ -104,56 +104,61 @@ else as obstruction.
 
 ## Electrical characteristics
 
-Unless stated otherwise the figures come from **the CI run of commit 824d984**: `signoff run signoff/bandgap.toml` at the
-corners tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V,
-125 °C, low R and C), with 30 fixed-seed mismatch samples at tt where a row asks for them. The core
-is the **extracted layout** (capacitance only) and the bias, PTAT and CTAT blocks are **schematic**
-in every figure of this table except the model rows. Minimum and maximum are over the corners,
-the temperatures and codes that each row names, and the samples; typical is tt.
+Unless stated otherwise the figures come from **the CI run of commit 2b3691d**: `signoff run
+signoff/bandgap.toml` at the corners tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and
+C) and ff_hot (ff, 1.98 V, 125 °C, low R and C), with 30 fixed-seed mismatch samples at tt where a
+row asks for them. Every block is the **extracted layout** (capacitance only), simulated leaf by
+leaf; the rows of signoff/bgr.toml on the flat extraction of the whole macro, wiring between the
+blocks included, agree within 0.1 mV and 0.1 dB (Vref 0.9984 V at tt, start-up at most 64.7 µs,
+DC PSRR at least 58.0 dB at code 0 and 63.7 dB at code 255, supply current 9.96 µA and 0.24 nA in
+power-down at tt). Minimum and maximum are over the corners, the temperatures and codes that each
+row names, and the samples; typical is tt. Figures marked `make plots` come from the earlier runs
+named in "Curves", with the core extracted and the other three blocks as schematics.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| Vref | 27 °C, code 128 | | 0.9994 | | V | run, tt |
-| Vref | −40, 27 and 125 °C, code 128, every corner | 0.9969 | | 1.0020 | V | run |
-| Vref spread before trim | 27 °C, code 128, 30 mismatch samples | | 0.323 (3σ 0.97) | | % σ/mean | run, tt |
-| box TC at the procedure's code | −40 to 125 °C in 5 °C steps | 2.71 | 2.71 | 4.55 | ppm/°C | run |
+| Vref | 27 °C, code 128 | | 0.9984 | | V | run, tt |
+| Vref | −40, 27 and 125 °C, code 128, every corner | 0.9956 | | 1.0011 | V | run |
+| Vref spread before trim | 27 °C, code 128, 30 mismatch samples | | 0.283 (3σ 0.85) | | % σ/mean | run, tt |
+| box TC at the procedure's code | −40 to 125 °C in 5 °C steps | 2.48 | 3.32 | 3.32 | ppm/°C | run (codes 137 to 138) |
 | box TC before trim | code 128 | | 13.0 | | ppm/°C | `make plots`, tt |
-| end-point TC at codes 0 and 255 | | | −235.8, +189.5 | | ppm/°C | `make plots`, tt |
-| codes 0 and 255 bracket zero TC, by at least | every corner and mismatch sample | 166 | | | ppm/°C | run |
+| end-point TC at codes 0 and 255 | | | −241.8, +183.4 | | ppm/°C | run, tt |
+| codes 0 and 255 bracket zero TC, by at least | every corner and mismatch sample | 154 | | | ppm/°C | run |
 | TC step from one code to the next | all 255 steps, monotonic | 1.07 | | 1.81 | ppm/°C | run |
-| bow about the end-point line | code 128, −40 to 125 °C | 0.28 | 0.31 | 0.46 | mV | run |
-| DC PSRR | codes 0, 128 and 255 | 58.1 | 65.9 | | dB | run |
+| bow about the end-point line | code 128, −40 to 125 °C | 0.25 | 0.27 | 0.37 | mV | run |
+| DC PSRR | codes 0, 128 and 255 | 58.0 | 67.9 | | dB | run (typ at code 128) |
 | Vref change over 1.71 to 1.98 V | code 128, −40, 27, 125 °C, every corner | 0.100 | 0.103 | 0.150 | mV | `make supply-sweep` |
-| supply current | settled, code 128 | | 10.03 | | µA | run, tt only |
-| supply current in power-down | pd high, from a transient | | 0.19 | 39.7 | nA | run (max at ff_hot) |
-| Vref in power-down | | | | 0.57 | mV | run |
-| wake-up, Vref within 1 % | after pd high for 5 µs or 1 ms, −40 and 125 °C | 51.7 | | 75.2 | µs | run |
-| wake-up with mismatch | −40 °C, 30 samples at tt | | | 61.8 | µs | run |
-| recovery from a supply dip, within 1 % | 20 µs to 0, 0.4, 0.8 or 1.2 V, −40 and 125 °C | 3.9 | | 56.8 | µs | run |
+| supply current | settled, code 128 | | 9.96 | | µA | run, tt only |
+| supply current with every pin open | settled | | 10.32 | | µA | run, tt |
+| supply current in power-down | pd high, from a transient | | 0.24 | 36.0 | nA | run (max at ff_hot) |
+| Vref in power-down | | | | 0.56 | mV | run |
+| wake-up, Vref within 1 % | after pd high for 5 µs or 1 ms, −40 and 125 °C | 56.5 | | 79.4 | µs | run |
+| wake-up with mismatch | −40 °C, 30 samples at tt | | | 65.3 | µs | run |
+| recovery from a supply dip, within 1 % | 20 µs to 0, 0.4, 0.8 or 1.2 V, −40 and 125 °C | 5.8 | | 61.6 | µs | run |
 | output resistance | R2 at 27 °C | | 400 | | kΩ | model bench, tt |
-| phase margin, PTAT loop | 10 pF on vref | 58.4 | 73.7 | | ° | run |
-| phase margin, CTAT loop | 10 pF on vref | 57.9 | 60.7 | | ° | run |
-| start-up, Vref within 1 % | after a 10 µs ramp, −40 and 125 °C | 40.7 | 50.5 | 61.9 | µs | run |
-| start-up with mismatch | −40 °C, 30 samples at tt | 49.3 | | 52.7 | µs | run |
-| Vref's peak during start-up | −40 and 125 °C | 1.17 | | 1.46 | V | run |
-| bias start-up | after the ramp | 2.5 | 4.8 | 6.6 | µs | run |
+| phase margin, PTAT loop | 10 pF on vref | 61.4 | 76.0 | | ° | run |
+| phase margin, CTAT loop | 10 pF on vref | 58.1 | 61.0 | | ° | run |
+| start-up, Vref within 1 % | after a 10 µs ramp, −40 and 125 °C | 45.7 | 58.0 | 64.8 | µs | run |
+| start-up with mismatch | −40 °C, 30 samples at tt | 55.4 | | 57.9 | µs | run |
+| Vref's peak during start-up | −40 and 125 °C | 1.18 | | 1.47 | V | run |
+| bias start-up | after the ramp | 3.0 | 5.1 | 7.3 | µs | run |
 | trim switch Ron over R_LSB | −40 and 125 °C | 0.033 | | 0.060 | | run |
-| output noise, 0.1 to 10 Hz | .noise, 10 pF | | 9.0 | | µV rms | run, tt |
+| output noise, 0.1 to 10 Hz | .noise, 10 pF | | 9.1 | | µV rms | run, tt |
 | output noise, 0.1 Hz to 1 MHz | .noise, 10 pF | | 167 | | µV rms | `make plots`, tt |
 | model against transistors | −40 to 125 °C, codes 0, 128, 255 | | 0.24 | | mV | run, tt |
 
-"Run" is the whole `signoff run` above. The make targets' runs are described in doc/records.md
-and use the same extracted core and schematic blocks; the model row compares the Verilog-A
-model with them.
+"Run" is the whole `signoff run` above. The make targets' runs are described in doc/records.md;
+the model row compares the Verilog-A model with the extracted blocks.
 
 ## Trim guide
 
 The code sets R4 = code · 1 kΩ at the bottom of the CTAT resistor, so a higher code lowers the CTAT
 current and turns the end-point TC positive. At tt one LSB moves the end-point TC by about
-+1.67 ppm/°C (from −235.8 ppm/°C at code 0 to +189.5 ppm/°C at code 255) and Vref at 27 °C by about
-−0.58 mV (1.083 V at code 0, 0.936 V at code 255; `make plots` at commit 7acf676). The TC step is
++1.66 ppm/°C (from −241.8 ppm/°C at code 0 to +183.4 ppm/°C at code 255, the CI run of commit
+2b3691d) and Vref at 27 °C by about −0.58 mV (1.083 V at code 0, 0.936 V at code 255; `make plots`
+at commit 7acf676, the core extracted and the other blocks as schematics). The TC step is
 monotonic in the code at every corner (largest step 1.81 ppm/°C). An untrimmed part at code 128
-has a box TC of about 13 ppm/°C at tt.
+has a box TC of about 13 ppm/°C at tt (`make plots`, the same run).
 
 The production procedure is `trim/trim.tcl`:
 
@@ -181,8 +186,8 @@ no code may be programmed:
 | FILE: no readings; cannot read "FILE" | an empty or missing file |
 | c0 must be a positive finite number … | a wrong -c0 argument |
 
-With the procedure's code the box TC is 2.71 ppm/°C at tt (code 135) and at most 4.55 ppm/°C over
-the corners (the CI run of commit 824d984). Over 30 mismatch samples at tt the procedure was last
+With the procedure's code the box TC is 3.32 ppm/°C at tt (code 138) and at most 3.32 ppm/°C over
+the corners (the CI run of commit 2b3691d). Over 30 mismatch samples at tt the procedure was last
 recorded on the previous pnp array (`make trim-mismatch` at commit ae290d3: every sample within
 10 ppm/°C, the worst at 4.97 ppm/°C, doc/records.md); it was not repeated on the present array.
 
@@ -193,21 +198,21 @@ recorded on the previous pnp array (`make trim-mismatch` at commit ae290d3: ever
   The phase margins and the start-up are shown with 10 pF; the output pole is 1/(2π·400 kΩ·C_L),
   40 kHz with 10 pF, which also filters the wideband noise.
 - **Decoupling.** Neither loop passes through vref, but stability and start-up were simulated with
-  10 pF only, so a larger load is not characterised. The DC PSRR is at least 58.1 dB, and the
+  10 pF only, so a larger load is not characterised. The DC PSRR is at least 58.0 dB, and the
   rejection falls to about 23 dB near 60 kHz (doc/psrr.png, tt), so the supply should be quiet at
   those frequencies.
-- **Start-up.** From a 10 µs ramp of vdd, Vref is within 1 % of its final value at most 61.9 µs
+- **Start-up.** From a 10 µs ramp of vdd, Vref is within 1 % of its final value at most 64.8 µs
   after the ramp. Vref overshoots during start-up, most at 125 °C:
 
   | corner | peak at −40 °C | peak at 125 °C |
   |---|---|---|
-  | tt | 1.25 V | 1.41 V |
-  | ss_cold | 1.17 V | 1.36 V |
-  | ff_hot | 1.29 V | 1.46 V |
+  | tt | 1.27 V | 1.42 V |
+  | ss_cold | 1.18 V | 1.37 V |
+  | ff_hot | 1.30 V | 1.47 V |
 
-  A buffer that follows vref must tolerate 1.46 V for about 30 µs (doc/startup.png), and a
+  A buffer that follows vref must tolerate 1.47 V for about 30 µs (doc/startup.png), and a
   converter should wait 100 µs after power-up, after pd falls or after a supply dip before it uses
-  the reference. After a dip the overshoot can reach 1.47 V (dips bench).
+  the reference. After a dip the overshoot can reach 1.39 V (dips bench).
 - **Power-down.** Drive pd from the macro's own supply. vref is held at vss in power-down, so a
   buffer sees a defined 0 V.
 - **Trim pins.** Tie each pin to vdd or vss, or drive it from the macro's own supply. An open pin
@@ -215,8 +220,10 @@ recorded on the previous pnp array (`make trim-mismatch` at commit ae290d3: ever
 
 ## Curves
 
-All at tt on the extracted core with 10 pF on vref, from `make plots` at commit 7acf676 (the curves
-of Vref against supply from `make supply-sweep` at commit f8d33c0, the same netlists).
+All at tt with 10 pF on vref, from `make plots` at commit 7acf676 (the curves of Vref against
+supply from `make supply-sweep` at commit f8d33c0, the same netlists). These runs had the core
+extracted and the bias, PTAT and CTAT blocks as schematics; they were not repeated with every
+block drawn.
 
 ![Vref against temperature at codes 0, 128, 255 and the procedure's code 132](vref_temp.png)
 
@@ -259,9 +266,12 @@ From signoff/pending:
 
 | item | figure | reason |
 |---|---|---|
-| switch leakage budget (not a row) | −0.24 to −0.34 mV at 125 °C, against 0.2 mV | the R4 switches' junction leakage; tc_monotonic is met at every corner |
-| core area budget (not a row) | 53,542 µm² against 40,000 µm² | the drawn core as placed and routed |
-| supply current budget (not a row) | 10.03 µA at tt against 10 µA | the three start-ups' pull-up chains draw about 0.54 µA; weaker chains cost start-up and dip-recovery margin (doc/failures.md, entries 34 and 35) |
+| switch leakage budget (not a row) | −0.24 to −0.34 mV at 125 °C, against 0.2 mV (CI run of commit 2b3691d) | the R4 switches' junction leakage; tc_monotonic is met at every corner |
+| core area budget (not a row) | 53,542 µm² against 40,000 µm² | the drawn core; the bounding boxes of its three blocks alone cover 43,213 µm² |
+
+The supply current budget (10 µA at tt) is met with every block drawn: 9.96 µA in the CI run of
+commit 2b3691d (10.03 µA with the bias, PTAT and CTAT blocks as schematics). The macro's area
+budget, 0.12 mm², is met at 0.119 mm².
 
 The model agrees with the transistors within 0.24 mV at tt (row model_agreement), but its trimmed
 box TC is not a substitute for the transistors' (doc/records.md, "The model at every corner and

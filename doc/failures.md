@@ -190,7 +190,8 @@ Each entry: what failed, in which run, its cause and its fix. Runs are schematic
     on this design, against the plan's 10 µA (the row's limit is 20 µA and is met). Earlier
     records (commit 84fb2a8) had 9.97 µA, so the current rose by about 60 nA between the two
     commits. Not fixed: weaker start-up pull-ups (entry 35) gave 9.63 µA but cost start-up and
-    dip-recovery margin, so the budget stays open on signoff/pending.
+    dip-recovery margin, so the budget stayed open on signoff/pending. With every block drawn the
+    idd bench reads 9.96 µA (CI run of commit 2b3691d), and the budget left the list.
 35. **Weaker start-up pull-ups slowed every recovery.** The always-on pull-up of each of the three
     start-ups (su in bgr_bias and bgr_ptat, swc in bgr_ctat) is three 0.42/20 PMOS in series, which
     conduct 180 nA at tt (136 nA at ss_cold, 273 nA at ff_hot) into their detectors while running,
