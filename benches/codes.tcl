@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Runs benches/codes.sp as four ranges of codes at once, one ngspice process each, and takes the
+# Runs benches/codes.sp as eight ranges of codes at once, one ngspice process each, and takes the
 # figures from the end-point TC of every code.  Each code needs three cold operating points of the
 # extracted macro, about twelve minutes a corner in one process, and a planted fault runs its
 # corners one after the other.
@@ -9,7 +9,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here devices.tcl]
 
 # first code and count of each range; neighbouring ranges share a code
-set ranges {0 65 64 65 128 65 192 64}
+set ranges {0 33 32 33 64 33 96 33 128 33 160 33 192 33 224 32}
 
 # the deck's control section set to one range of codes
 proc codes_range_deck {text first count} {

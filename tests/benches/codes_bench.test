@@ -79,7 +79,7 @@ test codes-bench-deck-lines {a deck without the range lines is refused} -body {
 } -returnCodes error -match glob -result {*no line "set first = 0"*}
 
 # END TO END ON THE STAND-IN
-test codes-bench-ranges {the four ranges of the committed deck give the whole deck's figures on the known TC} -body {
+test codes-bench-ranges {the eight ranges of the committed deck give the whole deck's figures on the known TC} -body {
     set text [readfile [file join $::benchroot benches codes.sp]]
     regexp {(?s)\n(\.control\n.*?\n\.endc)\n} $text - control
     set body "* codes ranges on the stand-in\n"

@@ -157,7 +157,7 @@ corner; `make help` lists the record targets.
 |---|---|
 | `spice/` | one block a file: `bgr` (top), `bgr_bias`, `bgr_core` (`bgr_amp`, `bgr_pnp`, `bgr_res`, `bgr_trimbit`), `bgr_ptat`, `bgr_ctat`; devices with their sizing reasons, and the long resistors of bgr_bias, bgr_ptat and bgr_ctat written unit by unit as drawn (LVS compares a string's summed length); `bgr_res.spice` is typed out by `bgr_res.tcl` |
 | `layout/` | Magic Tcl scripts: `bgr_pnp`, `bgr_res`, `bgr_amp` assembled by `bgr_core`, then `bgr_bias`, `bgr_ptat`, `bgr_ctat`, and `bgr.tcl`, which places the four blocks' GDS, wires them and writes the macro's GDS and LEF (`make layout`); `draw.tcl`, the shared drawing helpers; `picture.py` draws `doc/bgr_core.png` and `doc/bgr.png` |
-| `benches/` | plain ngspice decks, one per bench the rows name (`dips`, `pd`, `pd_leak` and `wake` for supply dips and power-down), and one for each drawn block's own row (`array.sp` for the core, `bgr_bias.sp`, `bgr_ptat.sp`, `bgr_ctat.sp`); the command benches `trim.tcl`, `model.tcl`, `codes.tcl` (the codes deck as four ranges of codes at once) and `devices.tcl` (runs `headroom` and `pd_leak`, whose device lists it maps onto the extracted leaves by model and terminals); `ngspice.tcl`, their shared runner; `records.toml` holds the crossing corners and the benches run by make targets (plots, supply, schematic-only) |
+| `benches/` | plain ngspice decks, one per bench the rows name (`dips`, `pd`, `pd_leak` and `wake` for supply dips and power-down), and one for each drawn block's own row (`array.sp` for the core, `bgr_bias.sp`, `bgr_ptat.sp`, `bgr_ctat.sp`); the command benches `trim.tcl`, `model.tcl`, `codes.tcl` (the codes deck as eight ranges of codes at once) and `devices.tcl` (runs `headroom` and `pd_leak`, whose device lists it maps onto the extracted leaves by model and terminals); `ngspice.tcl`, their shared runner; `records.toml` holds the crossing corners and the benches run by make targets (plots, supply, schematic-only) |
 | `model/` | `bgr.va`, the Verilog-A model (`make model`), and `fit.tcl`, the fit that the model bench uses |
 | `trim/trim.tcl` | the production trim procedure: codes 0 and 255 at −40/27/125 °C → the code that zeroes the end-point slope |
 | `scripts/` | the record targets: mismatch breakdown, crossings, start-up need, noise breakdown, the pnp unit candidates (`noise_units.tcl`), the model at every code (`model_codes.tcl`), the datasheet's curves and two records (`plots.py`); `readers.tcl`, their readers |
