@@ -64,7 +64,10 @@ leaves included. The model row compares the **Verilog-A model** with the extract
 is over the corners, temperatures, codes and samples of the row. The run took 29.7 minutes on 8
 cores: tests 301 passed and **SIGNOFF PASS** for all six configurations, so every row of the lock
 and every own row is met, and the six planted fault entries (five faults) are caught. The budgets left on
-`signoff/pending` are not rows.
+`signoff/pending` are not rows. CI on the last code commit, 296e90f (the codes bench in eight ranges
+instead of four), gave the same verdicts and every row's figure to the printed digit, in 31.8
+minutes: over the 30 minutes that CI aims at, by the spec and fault phases of signoff/bandgap.toml
+(20.6 and 8.9 minutes) with every block extracted.
 
 | row | limit | worst (where) | state |
 |---|---|---|---|

@@ -104,7 +104,8 @@ else as obstruction.
 
 ## Electrical characteristics
 
-Unless stated otherwise the figures come from **the CI run of commit 2b3691d**: `signoff run
+Unless stated otherwise the figures come from **the CI run of commit 2b3691d** (the run of 296e90f
+printed the same figures): `signoff run
 signoff/bandgap.toml` at the corners tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high R and
 C) and ff_hot (ff, 1.98 V, 125 °C, low R and C), with 30 fixed-seed mismatch samples at tt where a
 row asks for them. Every block is the **extracted layout** (capacitance only), simulated leaf by
