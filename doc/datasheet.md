@@ -120,7 +120,7 @@ named in "Curves", with the core extracted and the other three blocks as schemat
 |---|---|---|---|---|---|---|
 | Vref | 27 °C, code 128 | | 0.9984 | | V | run, tt |
 | Vref | −40, 27 and 125 °C, code 128, every corner | 0.9956 | | 1.0011 | V | run |
-| Vref spread before trim | 27 °C, code 128, 30 mismatch samples | | 0.283 (3σ 0.85) | | % σ/mean | run, tt |
+| Vref spread before trim | 27 °C, code 128, 30 mismatch samples | | 0.283 (3σ 0.85), an estimate from 30 samples; its 95 % confidence range (chi-square, 29 degrees of freedom) is 0.23 to 0.38 (3σ up to 1.14) | | % σ/mean | run, tt |
 | box TC at the procedure's code | −40 to 125 °C in 5 °C steps | 2.48 | 3.32 | 3.32 | ppm/°C | run (codes 137 to 138) |
 | box TC before trim | code 128 | | 13.0 | | ppm/°C | `make plots`, tt |
 | end-point TC at codes 0 and 255 | | | −241.8, +183.4 | | ppm/°C | run, tt |
@@ -200,8 +200,9 @@ recorded on the previous pnp array (`make trim-mismatch` at commit ae290d3: ever
   40 kHz with 10 pF, which also filters the wideband noise.
 - **Decoupling.** Neither loop passes through vref, but stability and start-up were simulated with
   10 pF only, so a larger load is not characterised. The DC PSRR is at least 58.0 dB, and the
-  rejection falls to about 23 dB near 60 kHz (doc/psrr.png, tt), so the supply should be quiet at
-  those frequencies.
+  rejection falls to about 23 dB near 60 kHz with the bias, PTAT and CTAT blocks as schematics
+  (doc/psrr.png, tt); the drawn macro rejects less there, so the supply should be quiet at those
+  frequencies.
 - **Start-up.** From a 10 µs ramp of vdd, Vref is within 1 % of its final value at most 64.8 µs
   after the ramp. Vref overshoots during start-up, most at 125 °C:
 
